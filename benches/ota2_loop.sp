@@ -1,0 +1,152 @@
+OTA2 loop gain in the second integrator
+
+* SUPPLY, REFERENCES AND BIAS
+vdd vdda 0 {vdd}
+vrefp vrefp_src 0 0.85
+rrefp vrefp_src vrefp 1
+crefp vrefp 0 10n
+vrefn vrefn_src 0 0.35
+rrefn vrefn_src vrefn 1
+crefn vrefn 0 10n
+vcm vcm_src 0 0.6
+rcm vcm_src vcm 1
+ccm vcm 0 10n
+ibias 0 ibias 10u
+xbias ibias ib1 ib2 vdda 0 bias
+
+* INPUT AT VCM THROUGH 50 OHM PER SIDE
+rinp vcm inp 50
+rinn vcm inn 50
+
+* STATIC DAC CONTROLS, OUTER AND CORRECTIONS AT ZERO, INNER AT +1
+vhi hi_src 0 {vdd}
+rhi hi_src hi 100
+vlo lo_src 0 0
+rlo lo_src lo 100
+
+* CLOCK HELD LOW
+vclk clk_src 0 0
+rclk clk_src clk 50
+
+* FIRST INTEGRATOR, CLOSED
+xi1 inp inn x1p x1n x1p x1n lo hi lo vrefp vrefn vcm ib1 vdda 0 integ1
+cwx1p x1p 0 30f ; estimated wire load, integ1 to integ2
+cwx1n x1n 0 30f ; estimated wire load, integ1 to integ2
+
+* SECOND INTEGRATOR, LOOP BROKEN BETWEEN OUTP/FBP AND OUTN/FBN
+.include $ROOT/cells/integ2.sp
+.include $ROOT/cells/flash.sp
+xi2 x1p x1n yp yn fbp fbn lo lo lo hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo
++ vrefp vrefn vcm ib2 vdda 0 integ2
+vrp jp yp dc 0
+vzp jp fbp dc 0 ac 0
+izp 0 jp dc 0 ac 0
+vrn jn yn dc 0
+vzn jn fbn dc 0 ac 0
+izn 0 jn dc 0 ac 0
+
+* FLASH AS LOAD
+xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 vrefp vrefn vdda 0 flash
+cwyp yp 0 40f ; estimated wire load, integ2 to the comparators
+cwyn yn 0 40f ; estimated wire load, integ2 to the comparators
+
+* DC SERVO
+* The inner code +1 leaves a net current in integ2, which no static code can
+* cancel. A resistor and a 1 GH inductor from the integ2 outputs back to the
+* integ1 inputs hold the operating point as the modulator does, and are open
+* at every frequency of the sweep.
+rsvp yp svp 10k
+lsvp svp inn 1g
+rsvn yn svn 10k
+lsvn svn inp 1g
+
+.control
+set units=degrees
+let fail = 0
+
+* DIFFERENTIAL
+alter vzp acmag=1
+alter vzn acmag=1
+alter vzn acphase=180
+ac dec 20 1 10g
+let tv = -(v(yp)-v(yn))/(v(fbp)-v(fbn))
+let aota = (v(yp)-v(yn))/(v(xi2.sump)-v(xi2.sumn))
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+alter izn acphase=180
+ac dec 20 1 10g
+let ti = (i(vrp)-i(vrn))/(i(vzp)-i(vzn))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)
+let ugf = -1
+let phu = 1000
+meas ac ugf when tdb=0 fall=last > /dev/null
+meas ac phu find tph when tdb=0 fall=last > /dev/null
+* The servo reaches the OTA input below 1 kHz and the OTA pole sits above
+* 20 kHz, so the DC gain is read at 10 kHz.
+let gain = -1000
+let adb = db(ac1.aota)
+meas ac gain find adb at=10k > /dev/null
+if gain lt -999
+  echo "ERROR: no OTA gain at 10 kHz"
+  let fail = 1
+end
+if ugf lt 0
+  echo "ERROR: no unity-gain crossing of the differential loop"
+  let fail = 1
+end
+if phu gt 999
+  echo "ERROR: no phase at the differential crossing"
+  let fail = 1
+end
+let pm = 180 + phu
+let ugf_mhz = ugf/1e6
+
+* COMMON MODE
+alter izp acmag=0
+alter izn acmag=0
+alter izn acphase=0
+alter vzp acmag=1
+alter vzn acmag=1
+alter vzn acphase=0
+ac dec 20 1 10g
+let tvc = -(v(yp)+v(yn))/(v(fbp)+v(fbn))
+alter vzp acmag=0
+alter vzn acmag=0
+alter izp acmag=1
+alter izn acmag=1
+ac dec 20 1 10g
+let tic = (i(vrp)+i(vrn))/(i(vzp)+i(vzn))
+let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tcdb = db(tc)
+let tcph = cph(tc)
+let cmugf = -1
+let cmphu = 1000
+meas ac cmugf when tcdb=0 fall=last > /dev/null
+meas ac cmphu find tcph when tcdb=0 fall=last > /dev/null
+if cmugf lt 0
+  echo "ERROR: no unity-gain crossing of the common-mode loop"
+  let fail = 1
+end
+if cmphu gt 999
+  echo "ERROR: no phase at the common-mode crossing"
+  let fail = 1
+end
+let cmpm = 180 + cmphu
+let cmugf_mhz = cmugf/1e6
+let cmdc = -1000
+meas ac cmdc find tcdb at=10 > /dev/null
+
+if fail eq 0
+  echo "pm_deg = $&ac2.pm"
+  echo "ugf_mhz = $&ac2.ugf_mhz"
+  echo "gain_db = $&ac2.gain"
+  echo "cm_pm_deg = $&cmpm"
+  echo "cm_ugf_mhz = $&cmugf_mhz"
+  echo "cm_gain_db = $&cmdc"
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+Modulator at -3 dBFS, 150 kHz, 64 cycles to settle and 640 codes
+.param vdd_start={vdd} vdda_ramp=100p
+.param vin_dc=0 vin_amp=0.3536 fin=150k t_reset=100n
+.include $ROOT/cells/integ2.sp
+.include $ROOT/cells/flash.sp
+.include $ROOT/cells/dqdsm.sp
+.include $ROOT/benches/modulator.inc
+.save v(code2) v(code1) v(code0) i(vdda) v(vdda_src) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 22.07u 0 1n
+
+* record from the 64th rising edge to the 704th
+meas tran ivdd avg i(vdda) from=2.005u to=22.005u
+meas tran vsupply avg v(vdda_src) from=2.005u to=22.005u
+meas tran x1_max max v(xdut.x1p) from=2.005u to=22.005u
+meas tran x1_min min v(xdut.x1p) from=2.005u to=22.005u
+let x1_diff = v(xdut.x1p) - v(xdut.x1n)
+let y_diff = v(xdut.yp) - v(xdut.yn)
+meas tran x1_peak max abs(x1_diff) from=2.005u to=22.005u
+meas tran y_peak max abs(y_diff) from=2.005u to=22.005u
+meas tran y_max max v(xdut.yp) from=2.005u to=22.005u
+meas tran y_min min v(xdut.yp) from=2.005u to=22.005u
+let power_mw = -ivdd * vsupply * 1000
+let ota1_swing_mv = x1_peak * 1000
+let ota2_swing_mv = y_peak * 1000
+echo "power_mw = $&power_mw"
+echo "ota1_swing_mv = $&ota1_swing_mv"
+echo "ota2_swing_mv = $&ota2_swing_mv"
+echo "ota1_out_max_v = $&x1_max"
+echo "ota1_out_min_v = $&x1_min"
+echo "ota2_out_max_v = $&y_max"
+echo "ota2_out_min_v = $&y_min"
+wrdata codes.txt v(code2) v(code1) v(code0)
+.endc
+.end

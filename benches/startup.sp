@@ -1,0 +1,23 @@
+Modulator from a 1 us supply ramp, bias and common-mode settling
+.param vdd_start=0 vdda_ramp=1u
+.param vin_dc=0 vin_amp=0 fin=150k t_reset=1.1u
+.include $ROOT/cells/integ2.sp
+.include $ROOT/cells/flash.sp
+.include $ROOT/cells/dqdsm.sp
+.include $ROOT/benches/modulator.inc
+
+* Settling needs no more: reltol 1e-3 gave the same codes as 1e-4 in a 20-cycle run, at half the timesteps.
+.option reltol=1e-3
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn) v(xdut.ib1) v(xdut.ib2)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 2.5u 0 1n
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm2 = (v(xdut.yp) + v(xdut.yn)) / 2
+let ib1 = v(xdut.ib1)
+let ib2 = v(xdut.ib2)
+wrdata settle.txt cm1 cm2 ib1 ib2
+.endc
+.end

@@ -1,0 +1,96 @@
+// Tri-level requantizer and correction code for the dual-quantization modulator.
+module dq_requant (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [6:0] therm,       // flash thermometer, held by the SR latches
+  output logic [6:0] inner_t,
+  output logic       out_p,
+  output logic       out_z,
+  output logic       out_n,
+  output logic [3:0] corr_p,
+  output logic [3:0] corr_z,
+  output logic [3:0] corr_n,
+  output logic [2:0] code         // ones in therm, v = 2 code - 7
+);
+
+  localparam int A_LIMIT = 8;
+  localparam int B_LIMIT = 127;
+  localparam int THRESHOLD = 1600;  // 4 units at the scale of 400
+
+  // STATE
+  logic signed [4:0] a_prev;        // A[n-1], within +/-8
+  logic signed [7:0] b_prev;        // B[n-1], running sum of A
+  logic signed [7:0] b_prev2;       // B[n-2]
+
+  // FLASH CODE
+  logic [2:0] ones;
+  logic signed [4:0] v;
+
+  always_comb begin
+    ones = 3'd0;
+    for (int i = 0; i < 7; i++) ones = ones + {2'b00, therm[i]};
+    v = $signed({1'b0, ones, 1'b0}) - 5'sd7;
+  end
+
+  // TRI-LEVEL DECISION
+  // Every term is scaled by 400 so that 1.1 A and 0.3025 B stay exact integers.
+  logic signed [16:0] w400;
+  logic signed [1:0]  d_raw, d;
+  logic signed [5:0]  a_raw, a_next;
+  logic signed [8:0]  b_sum;
+  logic signed [7:0]  b_next;
+  logic signed [5:0]  c;
+  logic [3:0]         c_mag;
+
+  always_comb begin
+    w400 = 17'sd400 * 17'(v) - 17'sd440 * 17'(a_prev) - 17'sd121 * 17'(b_prev2);
+    if (w400 >= 17'(THRESHOLD))       d_raw = 2'sd1;
+    else if (w400 < -17'(THRESHOLD))  d_raw = -2'sd1;
+    else                              d_raw = 2'sd0;
+
+    // A bound, so that |c| never exceeds 15 half units
+    a_raw = 6'(a_prev) + 6'sd8 * 6'(d_raw) - 6'(v);
+    if (a_raw > 6'(A_LIMIT))          d = d_raw - 2'sd1;
+    else if (a_raw < -6'(A_LIMIT))    d = d_raw + 2'sd1;
+    else                              d = d_raw;
+    a_next = 6'(a_prev) + 6'sd8 * 6'(d) - 6'(v);
+
+    b_sum = 9'(b_prev) + 9'(a_next);
+    if (b_sum > 9'(B_LIMIT))          b_next = 8'(B_LIMIT);
+    else if (b_sum < -9'(B_LIMIT))    b_next = -8'(B_LIMIT);
+    else                              b_next = b_sum[7:0];
+
+    c = -(a_next + 6'(a_prev));
+    c_mag = c[5] ? 4'(-c) : c[3:0];
+  end
+
+  // REGISTERS
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      a_prev  <= '0;
+      b_prev  <= '0;
+      b_prev2 <= '0;
+      inner_t <= 7'b0000111;
+      out_p   <= 1'b0;
+      out_z   <= 1'b1;
+      out_n   <= 1'b0;
+      corr_p  <= 4'b0000;
+      corr_z  <= 4'b1111;
+      corr_n  <= 4'b0000;
+      code    <= 3'd3;
+    end else begin
+      a_prev  <= a_next[4:0];
+      b_prev  <= b_next;
+      b_prev2 <= b_prev;
+      inner_t <= therm;
+      out_p   <= (d == 2'sd1);
+      out_z   <= (d == 2'sd0);
+      out_n   <= (d == -2'sd1);
+      corr_p  <= c[5] ? 4'b0000 : c_mag;
+      corr_n  <= c[5] ? c_mag : 4'b0000;
+      corr_z  <= ~c_mag;
+      code    <= ones;
+    end
+  end
+
+endmodule

@@ -1,0 +1,48 @@
+"""Figures of a modulator output record: SNDR, plain mean and sinc2-weighted mean."""
+import numpy as np
+
+DC_BINS = 2          # Hann main lobe of DC
+SIDE_BINS = 1        # Hann main lobe either side of the tone
+
+
+def _checked(codes, least):
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < least:
+        raise ValueError(f"need a record of at least {least} codes, got shape {codes.shape}")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("record holds a value that is not a number")
+    return codes
+
+
+def spectrum(codes):
+    """Power per bin of a Hann-windowed record, one-sided."""
+    codes = _checked(codes, 16)
+    window = np.hanning(codes.size + 1)[:-1]
+    return np.abs(np.fft.rfft(codes * window)) ** 2
+
+
+def sndr_db(codes, signal_bin, band_bins):
+    """SNDR in dB over bins 0..band_bins, Hann window, DC and the tone's main lobe set apart."""
+    power = spectrum(codes)
+    if not DC_BINS + SIDE_BINS <= signal_bin <= band_bins - SIDE_BINS - 1:
+        raise ValueError(f"tone bin {signal_bin} does not sit inside band 0..{band_bins}")
+    if band_bins >= power.size:
+        raise ValueError(f"band of {band_bins} bins exceeds the record")
+    tone = slice(signal_bin - SIDE_BINS, signal_bin + SIDE_BINS + 1)
+    signal = power[tone].sum()
+    noise = power[DC_BINS:band_bins + 1].sum() - signal
+    if noise <= 0 or signal <= 0:
+        raise ValueError("record has no signal or no noise in band")
+    return 10 * np.log10(signal / noise)
+
+
+def plain_mean(codes):
+    return float(np.mean(_checked(codes, 1)))
+
+
+def sinc2_mean(codes):
+    """Mean with triangular (sinc2) weights, which suppresses shaped noise at the record's ends."""
+    codes = _checked(codes, 3)
+    n = codes.size
+    weights = np.minimum(np.arange(1, n + 1), np.arange(n, 0, -1)).astype(float)
+    return float(np.dot(weights, codes) / weights.sum())

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Whole modulator at plus and minus half scale: error of the mean of 256 codes."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scripts.code_record import flash_codes, read_wrdata  # noqa: E402
+from scripts.dsm_metrics import plain_mean  # noqa: E402
+
+SETTLE = 44
+RECORD = 256
+HALF_SCALE_V = 0.25
+STOP = "9.5u"           # past the 300th rising edge and its CODE sample
+
+
+def deck_text(vin_dc):
+    fixture = (ROOT / "benches" / "modulator.inc").read_text().replace("$ROOT", str(ROOT))
+    lines = [
+        f"Modulator at {vin_dc:+.3f} V differential DC",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".param vdd_start={vdd} vdda_ramp=100p",
+        f".param vin_dc={vin_dc} vin_amp=0 fin=150k t_reset=100n",
+    ]
+    lines += [f".include {ROOT / 'cells' / name}.sp" for name in ("integ2", "flash", "dqdsm")]
+    lines += [
+        fixture,
+        "* A DC figure needs no more: reltol 1e-3 gave the same codes as 1e-4 in a 20-cycle run, at half the timesteps.",
+        ".option reltol=1e-3",
+        ".save v(code2) v(code1) v(code0)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 0.2n {STOP} 0 1n",
+        "wrdata codes.txt v(code2) v(code1) v(code0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, vin_dc):
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "deck.sp").write_text(deck_text(vin_dc))
+    with open(work / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "run.log").read_text()
+    if result.returncode != 0 or "Error" in text or "error:" in text:
+        sys.exit(f"halfscale: ngspice failed at {vin_dc:+} V, see {work / 'run.log'}")
+    codes = flash_codes(read_wrdata(work / "codes.txt"), SETTLE, RECORD, float(os.environ["SIGNOFF_VDD"]))
+    return plain_mean(codes) / 7.0
+
+
+def error_pct(mean, ideal):
+    return 100 * (mean - ideal) / 2
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    positive = run(folder, "pos", HALF_SCALE_V)
+    negative = run(folder, "neg", -HALF_SCALE_V)
+    print(f"error_pos_pct = {error_pct(positive, 0.5):.4f}")
+    print(f"error_neg_pct = {error_pct(negative, -0.5):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,122 @@
+// Drives the requantizer with DC, sine and square-wave overload codes and checks its invariants.
+`timescale 1ns/1ps
+module requant_selfcheck;
+
+  logic clk = 1'b1;
+  logic rst_n = 1'b0;
+  logic [6:0] therm = 7'b0001111;
+  logic [6:0] inner_t;
+  logic out_p, out_z, out_n;
+  logic [3:0] corr_p, corr_z, corr_n;
+  logic [2:0] code;
+
+  dq_requant dut (.*);
+
+  always #15.625 clk = ~clk;
+
+  // overload recovery case from the second review of the plan
+  int seq3[$] = '{-3, 1, 1, -1, 1, 1, -1, 1, 7, 7, 7, 7, 7, 7, 7, 7, -1, -7,
+                  -7, -7, -7, -7, -7, -7, -7, -7, 3, 7, 7, 7, 7, 7, 7, 7, 7, 7, -7, -7, -7, -7, -7, -7, -7, -7};
+
+  int cycles = 0;
+  int failures = 0;
+  int a_before = 0;
+  int peak_a = 0;
+  int peak_b = 0;
+  int peak_corr = 0;
+
+  function automatic logic [6:0] therm_of(input int v);
+    int ones = (v + 7) / 2;
+    return 7'((1 << ones) - 1);
+  endfunction
+
+  function automatic int odd_code(input real x);
+    int v = 2 * $rtoi($floor(x / 2.0)) + 1;
+    if (v > 7) v = 7;
+    if (v < -7) v = -7;
+    return v;
+  endfunction
+
+  // CHECKS AFTER EACH FALLING EDGE
+  always @(negedge clk) begin
+    #1;
+    if (rst_n) begin
+      int a_now, b_now, corr_half, onehot;
+      a_now = int'(dut.a_prev);
+      b_now = int'(dut.b_prev);
+      corr_half = 0;
+      for (int j = 0; j < 4; j++) begin
+        corr_half += (int'(corr_p[j]) - int'(corr_n[j])) << j;
+        if (corr_p[j] + corr_z[j] + corr_n[j] != 1) begin
+          failures++;
+          $display("FAIL cycle %0d: correction element %0d not one-hot", cycles, j);
+        end
+      end
+      onehot = out_p + out_z + out_n;
+      // the correction DAC counts in half units, so this is 2c + A[n] + A[n-1] in units
+      if (corr_half + a_now + a_before != 0 || onehot != 1) begin
+        failures++;
+        $display("FAIL cycle %0d: A %0d, A before %0d, correction %0d half units, outer one-hot %0d",
+                 cycles, a_now, a_before, corr_half, onehot);
+      end
+      if (b_now >= 127 || b_now <= -127 || a_now > 8 || a_now < -8) begin
+        failures++;
+        $display("FAIL cycle %0d: state at its limit, A %0d, B %0d", cycles, a_now, b_now);
+      end
+      if ((a_now < 0 ? -a_now : a_now) > peak_a) peak_a = a_now < 0 ? -a_now : a_now;
+      if ((b_now < 0 ? -b_now : b_now) > peak_b) peak_b = b_now < 0 ? -b_now : b_now;
+      if ((corr_half < 0 ? -corr_half : corr_half) > peak_corr) peak_corr = corr_half < 0 ? -corr_half : corr_half;
+      a_before = a_now;
+      cycles++;
+    end
+  end
+
+  // one flash code a cycle, changing 3 ns after the rising edge as the SR latches give it
+  task automatic apply(input int v);
+    therm = therm_of(v);
+    @(posedge clk);
+    #3;
+  endtask
+
+  task automatic restart;
+    @(posedge clk);
+    #3 rst_n = 1'b0;
+    a_before = 0;
+    @(posedge clk);
+    #3 rst_n = 1'b1;
+  endtask
+
+  // hold the first code of a sequence through reset
+  task automatic restart_at(input int v);
+    therm = therm_of(v);
+    restart();
+  endtask
+
+  // SEQUENCES
+  initial begin
+    restart();
+
+    for (int v = -7; v <= 7; v += 2)
+      repeat (200) apply(v);
+
+    for (int period = 2; period <= 80; period++) begin
+      for (int k = 0; k < 6 * period; k++) apply((k % period) < period / 2 ? 7 : -7);
+    end
+
+    restart();
+    for (int period = 2; period <= 80; period++) begin
+      for (int k = 0; k < 4 * period; k++)
+        apply(odd_code(7.9 * $sin(6.283185307 * k / period)));
+    end
+
+    restart_at(seq3[0]);
+    foreach (seq3[i]) apply(seq3[i]);
+
+    repeat (2) @(posedge clk);
+    $display("cycles %0d, peak |A| %0d, peak |B| %0d, peak |c| %0d half units", cycles, peak_a, peak_b, peak_corr);
+    if (failures == 0) $display("requantizer self-check: 1 passed, 0 failed");
+    else $display("requantizer self-check: 0 passed, 1 failed (%0d bad cycles)", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,74 @@
+# dash-quant
+
+dash-quant is a second-order continuous-time delta-sigma modulator with dual quantization, built as hard IP on
+IHP SG13G2 for the receive baseband of a low-power radio. It converts a 500 kHz channel at 32 MHz (OSR 32) from one
+1.2 V supply. A 3-bit flash quantizer closes an inner loop at the second integrator, and a second-order
+error-feedback requantizer reduces the same code to three levels for the outer DAC. The outer DAC, which sets
+linearity, is therefore tri-level and needs no calibration. The requantization error is cancelled at the second
+integrator by a correction DAC with a half-unit step, driven from the exact accumulated error of the requantizer.
+
+```
+ INP/INN -Rin-+-> [ integ1: OTA1, C1 ] -R12-+-> [ integ2: OTA2, C2 + Rz ] --> [ flash: 7 StrongARM + ladder ] --> THERM[6:0]
+              |                             |                                                                      |
+       dac_tri (tri-level, 8 u)      dac_inner (7 x 1 u) + correction (tri-level, 1, 2, 4, 8 half units)     [ dq_requant ]
+              ^                             ^                                                                      |
+              +---- OUT_P/Z/N --------------+---- INNER_T[6:0], CORR_P/Z/N[3:0] <---- registered on the falling edge +--> CODE[2:0]
+```
+
+Every analog block is a hand-written transistor circuit with sg13_lv devices, rppd resistors and cmim capacitors
+(`cells/`). The requantizer is synthesisable SystemVerilog (`rtl/dq_requant.sv`) and runs inside ngspice through
+d_cosim and Verilator.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.2 V analog supply (1.08 to 1.32 V) |
+| INP, INN | in | input, 1.0 V peak-to-peak differential full scale, common mode 0.6 V |
+| VREFP, VREFN, VCM | in | references from the bench, 0.85 V, 0.35 V and 0.60 V |
+| IBIAS | in | 10 uA bias current from the bench |
+| CLK | in | 32 MHz clock, the flash samples on the rising edge |
+| THERM[6:0] | out | flash thermometer code, held by the SR latches |
+| INNER_T[6:0] | in | retimed thermometer code for the inner DAC |
+| OUT_P, OUT_Z, OUT_N | in | one-hot control of the outer tri-level element |
+| CORR_P/Z/N[3:0] | in | one-hot control of the correction elements, weights 1, 2, 4, 8 half units |
+
+The requantizer `dq_requant` takes CLK, an active-low reset and THERM[6:0], and registers INNER_T, the one-hot DAC
+controls and CODE[2:0] on the falling edge of CLK. CODE counts the ones in THERM, so the flash code is
+v = 2 CODE - 7 and code +7 stands for +0.5 V differential.
+
+## Use
+
+The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45 with the IHP SG13G2 PDK
+under `$PDK_ROOT`, Verilator and Icarus Verilog, and Python 3 with NumPy, pytest and matplotlib. `signoff run`
+judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
+
+Run the modulator at typical and write its output spectrum to `doc/spectrum_tt.png` (about an hour on one core):
+
+    make spectrum
+
+Run the tests (the measurement tests, the requantizer self-check and `signoff run signoff/dqdsm.toml`, then the
+pending list):
+
+    make test
+
+`scripts/loop_coefficients.py` prints every resistor and capacitor value of the loop from its coefficients, and
+`scripts/loop_check.py` runs a behavioral check of the loop with the bit-true requantizer.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block |
+| `benches/` | ngspice testbenches |
+| `rtl/` | requantizer and its d_cosim wrapper |
+| `scripts/` | loop derivation, measurement code, plots |
+| `model/` | Python reference of the requantizer |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | measurement tests, requantizer self-check, `cases/` and `fixtures/` |
+| `doc/` | design review, design notes, plots |
