@@ -6,8 +6,6 @@ Modulator at zero input, 40 cycles to settle and 64 codes for the offset
 .include $ROOT/cells/dqdsm.sp
 .include $ROOT/benches/modulator.inc
 
-* A DC figure needs no more: reltol 1e-3 gave the same codes as 1e-4 in a 20-cycle run, at half the timesteps.
-.option reltol=1e-3
 .save v(code2) v(code1) v(code0)
 
 .control

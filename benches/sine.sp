@@ -13,19 +13,21 @@ set wr_vecnames
 tran 0.2n 22.07u 0 1n
 
 * record from the 64th rising edge to the 704th
-meas tran ivdd avg i(vdda) from=2.005u to=22.005u
-meas tran vsupply avg v(vdda_src) from=2.005u to=22.005u
-meas tran x1_max max v(xdut.x1p) from=2.005u to=22.005u
-meas tran x1_min min v(xdut.x1p) from=2.005u to=22.005u
+meas tran ivdd avg i(vdda) from=2.005u to=22.005u > /dev/null
+meas tran vsupply avg v(vdda_src) from=2.005u to=22.005u > /dev/null
+meas tran x1_max max v(xdut.x1p) from=2.005u to=22.005u > /dev/null
+meas tran x1_min min v(xdut.x1p) from=2.005u to=22.005u > /dev/null
 let x1_diff = v(xdut.x1p) - v(xdut.x1n)
 let y_diff = v(xdut.yp) - v(xdut.yn)
-meas tran x1_peak max abs(x1_diff) from=2.005u to=22.005u
-meas tran y_peak max abs(y_diff) from=2.005u to=22.005u
-meas tran y_max max v(xdut.yp) from=2.005u to=22.005u
-meas tran y_min min v(xdut.yp) from=2.005u to=22.005u
+meas tran x1_hi max x1_diff from=2.005u to=22.005u > /dev/null
+meas tran x1_lo min x1_diff from=2.005u to=22.005u > /dev/null
+meas tran y_hi max y_diff from=2.005u to=22.005u > /dev/null
+meas tran y_lo min y_diff from=2.005u to=22.005u > /dev/null
+meas tran y_max max v(xdut.yp) from=2.005u to=22.005u > /dev/null
+meas tran y_min min v(xdut.yp) from=2.005u to=22.005u > /dev/null
 let power_mw = -ivdd * vsupply * 1000
-let ota1_swing_mv = x1_peak * 1000
-let ota2_swing_mv = y_peak * 1000
+let ota1_swing_mv = 1000 * ((x1_hi gt -x1_lo) * x1_hi + (x1_hi le -x1_lo) * -x1_lo)
+let ota2_swing_mv = 1000 * ((y_hi gt -y_lo) * y_hi + (y_hi le -y_lo) * -y_lo)
 echo "power_mw = $&power_mw"
 echo "ota1_swing_mv = $&ota1_swing_mv"
 echo "ota2_swing_mv = $&ota2_swing_mv"

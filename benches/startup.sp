@@ -6,8 +6,6 @@ Modulator from a 1 us supply ramp, bias and common-mode settling
 .include $ROOT/cells/dqdsm.sp
 .include $ROOT/benches/modulator.inc
 
-* Settling needs no more: reltol 1e-3 gave the same codes as 1e-4 in a 20-cycle run, at half the timesteps.
-.option reltol=1e-3
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn) v(xdut.ib1) v(xdut.ib2)
 
 .control

@@ -28,8 +28,6 @@ def deck_text(vin_dc):
     lines += [f".include {ROOT / 'cells' / name}.sp" for name in ("integ2", "flash", "dqdsm")]
     lines += [
         fixture,
-        "* A DC figure needs no more: reltol 1e-3 gave the same codes as 1e-4 in a 20-cycle run, at half the timesteps.",
-        ".option reltol=1e-3",
         ".save v(code2) v(code1) v(code0)",
         ".control",
         "set wr_singlescale",

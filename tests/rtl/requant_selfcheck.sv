@@ -14,9 +14,41 @@ module requant_selfcheck;
 
   always #15.625 clk = ~clk;
 
-  // overload recovery case from the second review of the plan
-  int seq3[$] = '{-3, 1, 1, -1, 1, 1, -1, 1, 7, 7, 7, 7, 7, 7, 7, 7, -1, -7,
-                  -7, -7, -7, -7, -7, -7, -7, -7, 3, 7, 7, 7, 7, 7, 7, 7, 7, 7, -7, -7, -7, -7, -7, -7, -7, -7};
+  int seq3[$];
+  string case_file = "tests/cases/requant_overload_codes.txt";
+
+  // codes of a case file, lines starting with # skipped
+  task automatic read_case(input string path);
+    int handle, status, code, character;
+    handle = $fopen(path, "r");
+    if (handle == 0) begin
+      $display("requantizer self-check: 0 passed, 1 failed (cannot open %s)", path);
+      $finish;
+    end
+    character = $fgetc(handle);
+    while (character != -1) begin
+      if (character == "#") begin
+        while (character != -1 && character != 10) character = $fgetc(handle);
+      end else if (character == "-" || (character >= "0" && character <= "9")) begin
+        status = $ungetc(character, handle);
+        status = $fscanf(handle, "%d", code);
+        if (status != 1) begin
+          $display("requantizer self-check: 0 passed, 1 failed (unreadable code in %s)", path);
+          $finish;
+        end
+        seq3.push_back(code);
+      end else if (character != " " && character != 10 && character != 13 && character != 9) begin
+        $display("requantizer self-check: 0 passed, 1 failed (stray character in %s)", path);
+        $finish;
+      end
+      character = $fgetc(handle);
+    end
+    $fclose(handle);
+    if (seq3.size() == 0) begin
+      $display("requantizer self-check: 0 passed, 1 failed (no codes in %s)", path);
+      $finish;
+    end
+  endtask
 
   int cycles = 0;
   int failures = 0;
@@ -109,6 +141,7 @@ module requant_selfcheck;
         apply(odd_code(7.9 * $sin(6.283185307 * k / period)));
     end
 
+    read_case(case_file);
     restart_at(seq3[0]);
     foreach (seq3[i]) apply(seq3[i]);
 

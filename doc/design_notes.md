@@ -82,13 +82,19 @@ Each item names what failed, why, and what changed.
 - At power-up the operating point leaves both integrators at their rails (integ1 at 38 u, integ2 at 46 u), since
   nothing sets their DC state. The loop recovers within about 25 cycles at tt, so every bench allows at least 40
   cycles before it measures.
+- The first sine run lost its figures because `meas` does not take an expression such as `abs(x1_diff)`, and a
+  failed measure voids the run. The bench now measures the maximum and minimum of each differential output and takes
+  the larger magnitude.
+- To halve the cost of the DC benches we tried reltol 1e-3. It gave the same codes as 1e-4 in a 20-cycle run at tt,
+  but the halfscale run at ff_hot stopped with "timestep too small" at 4.4 us. Every bench is back at reltol 1e-4.
 
 ## Simulation cost
 
-A 100-cycle run of the whole modulator at tt (a -3 dBFS sine, reltol 1e-4) took 389 s of CPU on one core while one
-other run shared the machine, which is 3.9 s per clock cycle. It accepted about 410 timepoints per cycle. With
-reltol 1e-3 the same 20 cycles gave the same codes, integrator states within 0.012 u, and half the timepoints, so
-the DC benches (halfscale, offset and startup) use reltol 1e-3. The sine bench keeps 1e-4.
+The whole modulator has 408 MOS devices (212 NMOS, 196 PMOS), 52 rppd resistors and 20 cmim capacitors. A 100-cycle run at tt
+(a -3 dBFS sine, reltol 1e-4) took 389 s of CPU on one core while one other run shared the machine, which is 3.9 s
+per clock cycle, and it accepted about 410 timepoints per cycle. With four to six runs sharing the machine the cost
+rose to 4.5 to 5.7 s per cycle. The record lengths follow the plan (704 cycles for the sine, 2 x 300 for halfscale,
+104 for the offset and 80 for start-up), so a whole `signoff run` takes about an hour on 8 cores.
 
 | Bench | Cycles | reltol | Measured CPU | minutes |
 |---|---|---|---|---|
