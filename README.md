@@ -21,7 +21,33 @@ d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic. None comes from an extracted layout or the model yet, because neither
+exists. The rows of the specification are from the `signoff run signoff/dqdsm.toml` of commit 2cd6c76, which ended
+SIGNOFF OPEN. The block figures are from `signoff sim signoff/dqdsm.toml BENCH --corner CORNER` runs of the same
+circuits.
+
+| Row or figure | Limit | Result | Source and run |
+|---|---|---|---|
+| SNDR at -3 dBFS, 150 kHz, in 500 kHz, tt | at least 64 dB | 74.1 dB | schematic, sine bench, signoff run |
+| Analog supply power, tt, 1.2 V, 27 C | at most 4.5 mW | 2.24 mW | schematic, sine bench, signoff run |
+| Mean of 256 codes at +half scale, error | within +/-1 %FS | -0.22 to +0.06 %FS | schematic, halfscale bench at three corners, signoff run |
+| Mean of 256 codes at -half scale, error | within +/-1 %FS | -0.06 to +0.22 %FS | schematic, halfscale bench at three corners, signoff run |
+| Input-referred offset sigma, 16 samples, tt | at most 2 mV | 1.49 mV | schematic, offset bench, signoff run |
+| Settling from a 1 us supply ramp | at most 2000 ns | 941.5 ns at every corner | schematic, startup bench, signoff run |
+| OTA1 phase margin in integ1, -20 C and 85 C | at least 55 deg | 65.5 deg (ff_hot, -20 C) | schematic, ota1_loop bench, signoff run |
+| OTA1 common-mode phase margin | at least 45 deg | 48.7 deg (ff_hot, 85 C) | schematic, ota1_loop bench, signoff run |
+| OTA2 phase margin in integ2 | at least 55 deg | 83.2 deg (ff_hot, -20 C) | schematic, ota2_loop bench, signoff run |
+| OTA2 common-mode phase margin | at least 45 deg | 64.4 deg (ff_hot, 85 C) | schematic, ota2_loop bench, signoff run |
+| SNDR and SFDR on the model, model agreement | | not built yet | on the pending list |
+| Requantizer bench, reset test and flow | | not built yet | on the pending list |
+| Peak differential swing, integ1 and integ2, tt | | 372 mV and 234 mV | schematic, sine bench, signoff run |
+| Flash threshold error, resolve time | | 2.5 mV at most, 2.5 ns at most (ss_cold) | schematic, flash bench at three corners |
+| Spread of the tri-level element's transition time constants | within 20 ps | 12.0, 15.4 and 14.7 ps (tt, ss_cold, ff_hot) | schematic, dac_tri bench |
+
+The output spectrum of the sine run is in `doc/spectrum_tt.png`, written by `scripts/plot_spectrum.py` through
+`make spectrum`.
+
+![Output spectrum at tt](doc/spectrum_tt.png)
 
 ## Pins
 
@@ -48,7 +74,7 @@ under `$PDK_ROOT`, Verilator and Icarus Verilog, and Python 3 with NumPy, pytest
 judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
 
-Run the modulator at typical and write its output spectrum to `doc/spectrum_tt.png` (about an hour on one core):
+Run the modulator at typical and write its output spectrum to `doc/spectrum_tt.png` (about 50 minutes on one core):
 
     make spectrum
 

@@ -96,6 +96,30 @@ per clock cycle, and it accepted about 410 timepoints per cycle. With four to si
 rose to 4.5 to 5.7 s per cycle. The record lengths follow the plan (704 cycles for the sine, 2 x 300 for halfscale,
 104 for the offset and 80 for start-up), so a whole `signoff run` takes about an hour on 8 cores.
 
-| Bench | Cycles | reltol | Measured CPU | minutes |
+The table gives the wall time of each run in the `signoff run` of commit 2cd6c76, where eight runs shared the
+8 cores, and the time limit that the configuration sets at about twice that. The sine run works out at 4.1 s per
+clock cycle under that load.
+
+| Bench | Cycles a run | Runs | Wall time a run | minutes |
 |---|---|---|---|---|
-BENCH_TIMES
+| sine | 704 | 1 | 48.7 min | 110 |
+| halfscale | 2 x 300 | 3 | 40 to 42 min | 90 |
+| offset | 104 | 16 | 8.0 to 8.4 min | 20 |
+| startup | 80 | 3 | 3.4 to 3.8 min | 10 |
+| ota1_loop, ota2_loop | AC only | 6 each | 11 s | 1 |
+
+The whole `signoff run` took 49 minutes, with the sine run as the long pole. That is over the 30 minutes that CI
+aims at. A two-core machine would need about three times as long.
+
+## Open points
+
+- OTA1's unity-gain frequency in its integrator is 63 to 85 MHz at 85 C against the 100 MHz budget, because its
+  weak-inversion input pair loses gm when hot (ota1_loop). The rows hold, and the model will show what it costs.
+- The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
+  the supply during the ramp (startup bench).
+- The flash comparators have about 10 mV of offset sigma by a small hand check of two mismatch draws. Their
+  thresholds are 50 mV apart and their errors are shaped by the loop.
+- The outer DAC adds 105 to 220 ps and the inner DAC 200 to 300 ps to the 0.5 Ts loop delay that Rz compensates
+  (dac_tri bench and scratch runs of dac_inner).
+- Each transition of the tri-level element draws up to 0.56 mA spikes from the references (ff_hot, scratch run with
+  1 Ohm sources), so the references need decoupling at the top level.
