@@ -4,12 +4,12 @@
 xota SUMP SUMN OUTP OUTN FBP FBN VCM IBIAS VDDA VSSA ota
 
 * INPUT RESISTORS
-xrinp INP SUMP VSSA rppd w=1u l=77.6u b=0 ; 20.0k
-xrinn INN SUMN VSSA rppd w=1u l=77.6u b=0 ; 20.0k
+xrinp INP SUMP VSSA rppd w=1u l=77.6u b=0 ; 20.0k, 18 uV of noise in band, sets C1
+xrinn INN SUMN VSSA rppd w=1u l=77.6u b=0 ; as xrinp
 
 * INTEGRATING CAPACITORS
-xc1p SUMP FBN cap_cmim w=54.5u l=54.5u ; 4.46 pF
-xc1n SUMN FBP cap_cmim w=54.5u l=54.5u ; 4.46 pF
+xc1p SUMP FBN cap_cmim w=54.5u l=54.5u ; 4.46 pF, Rin C1 = 2.857 Ts for k1 = 1 at 25 mV per unit
+xc1n SUMN FBP cap_cmim w=54.5u l=54.5u ; as xc1p
 
 * OUTER DAC
 xdac SUMP SUMN P Z N VREFP VREFN VCM VDDA VSSA dac_tri

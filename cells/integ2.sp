@@ -4,14 +4,14 @@
 xota SUMP SUMN OUTP OUTN FBP FBN VCM IBIAS VDDA VSSA ota wpair=16u lpair=1u
 
 * COUPLING RESISTORS
-xr12p INP SUMP VSSA rppd w=1u l=50.4u b=0 ; 13.02k
-xr12n INN SUMN VSSA rppd w=1u l=50.4u b=0 ; 13.02k
+xr12p INP SUMP VSSA rppd w=1u l=50.4u b=0 ; 13.02k, R12 C2 = Ts / 0.6
+xr12n INN SUMN VSSA rppd w=1u l=50.4u b=0 ; as xr12p
 
 * FEEDBACK, RZ IN SERIES WITH C2
-xrzp SUMP ZP VSSA rppd w=1u l=18u b=0 ; 4.69k
-xrzn SUMN ZN VSSA rppd w=1u l=18u b=0 ; 4.69k
-xc2p ZP FBN cap_cmim w=51.6u l=51.6u ; 4.0 pF
-xc2n ZN FBP cap_cmim w=51.6u l=51.6u ; 4.0 pF
+xrzp SUMP ZP VSSA rppd w=1u l=18u b=0 ; 4.69k, Rz C2 = 0.601 Ts compensates the half-period DAC delay
+xrzn SUMN ZN VSSA rppd w=1u l=18u b=0 ; as xrzp
+xc2p ZP FBN cap_cmim w=51.6u l=51.6u ; 4.0 pF, keeps the DAC bars at or under 0.52 M
+xc2n ZN FBP cap_cmim w=51.6u l=51.6u ; as xc2p
 
 * INNER AND CORRECTION DACS
 xdac SUMP SUMN T6 T5 T4 T3 T2 T1 T0 CP3 CP2 CP1 CP0 CZ3 CZ2 CZ1 CZ0 CN3 CN2 CN1 CN0 VREFP VREFN VCM VDDA VSSA dac_inner

@@ -31,7 +31,7 @@ The decision quantizes 400 v - 440 A[n-1] - 121 B[n-2] against +/-1600, where A 
 B the running sum of A. This is NTF_D = (1 - z^-1)^2 / (1 - 0.45 z^-1)^2 scaled by 400, so every state is an exact
 integer and A cannot drift. A decision that would take A beyond +/-8 is moved one level, which keeps the correction
 c = -(A[n] + A[n-1]) within +/-15 half units. Only B saturates, at +/-127, and the self-check shows that it never
-gets there (peak |B| of 22 over 34,038 cycles of DC, square-wave and sine sequences).
+gets there (peak |B| of 23 over 34,039 cycles of DC, square-wave, sine and review sequences, `make selfcheck`).
 
 ## Design failures
 
