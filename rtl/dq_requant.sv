@@ -41,6 +41,9 @@ module dq_requant (
   logic signed [7:0]  b_next;
   logic signed [5:0]  c;
   logic [3:0]         c_mag;
+  logic               c_negative;
+
+  assign c_negative = c[5];
 
   always_comb begin
     w400 = 17'sd400 * 17'(v) - 17'sd440 * 17'(a_prev) - 17'sd121 * 17'(b_prev2);
@@ -58,11 +61,12 @@ module dq_requant (
     b_sum = 9'(b_prev) + 9'(a_next);
     if (b_sum > 9'(B_LIMIT))          b_next = 8'(B_LIMIT);
     else if (b_sum < -9'(B_LIMIT))    b_next = -8'(B_LIMIT);
-    else                              b_next = b_sum[7:0];
+    else                              b_next = 8'(b_sum);
 
     c = -(a_next + 6'(a_prev));
-    c_mag = c[5] ? 4'(-c) : c[3:0];
   end
+
+  assign c_mag = 4'(c_negative ? -c : c);
 
   // REGISTERS
   always_ff @(negedge clk or negedge rst_n) begin
@@ -86,8 +90,8 @@ module dq_requant (
       out_p   <= (d == 2'sd1);
       out_z   <= (d == 2'sd0);
       out_n   <= (d == -2'sd1);
-      corr_p  <= c[5] ? 4'b0000 : c_mag;
-      corr_n  <= c[5] ? c_mag : 4'b0000;
+      corr_p  <= c_negative ? 4'b0000 : c_mag;
+      corr_n  <= c_negative ? c_mag : 4'b0000;
       corr_z  <= ~c_mag;
       code    <= ones;
     end
