@@ -67,6 +67,32 @@ First review
      - NTF_D = (1 - z^-1)^2 / (1 - 0.45 z^-1)^2.
      - Requantizer self-check with DC at every code and square waves of every period from 2 to 80 clocks.
 
+Minor findings of the first review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - A tri-level element needs three gate signals, which one sign bit and one enable cannot give glitch-free.
+     - One-hot P, Z and N controls from the logic.
+     - Requantizer self-check (one-hot every cycle) and the dac_tri bench.
+   * - SNDR on the tri-level code reads only 60 dB.
+     - SNDR and the DC rows are measured on CODE, the flash code.
+     - sine and halfscale benches.
+   * - Short-channel StrongARM inputs have almost no overdrive at 0.6 V common mode and ss_cold.
+     - Comparator inputs at L = 0.5 um.
+     - flash bench at ss_cold (resolve time 2.5 ns).
+   * - The noise budget was stated at a corner where quantization noise is not largest.
+     - Budget stated at ss_cold.
+     - Not yet. The model's sndr row covers it.
+   * - integ1 swings about twice as far as in a plain 3-bit loop.
+     - C1 sized from the dual-quantization loop for 25 mV per unit and an 18 u peak.
+     - sine bench prints the integ1 swing (372 mV peak differential at tt).
+
 Second review
 -------------
 

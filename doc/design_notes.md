@@ -33,6 +33,12 @@ integer and A cannot drift. A decision that would take A beyond +/-8 is moved on
 c = -(A[n] + A[n-1]) within +/-15 half units. Only B saturates, at +/-127, and the self-check shows that it never
 gets there (peak |B| of 23 over 34,039 cycles of DC, square-wave, sine and review sequences, `make selfcheck`).
 
+## Parasitics in the schematics
+
+Junction areas and perimeters are left to the IHP MOS subcircuits, which compute them from w, l and ng when as and
+ad are 0. Wire loads are plain capacitors, each marked as an estimated wire load, on the summing nodes, the
+integrator outputs, the flash inputs and the clock lines.
+
 ## Design failures
 
 Each item names what failed, why, and what changed.
