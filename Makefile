@@ -25,6 +25,8 @@ build/selfcheck/requant: rtl/dq_requant.sv tests/rtl/requant_selfcheck.sv
 selfcheck: build/selfcheck/requant
 	vvp -n $< | tee build/selfcheck/requant.log
 	grep -q "requantizer self-check: 1 passed, 0 failed" build/selfcheck/requant.log
+	vvp -n $< +case=tests/cases/requant_garbled_codes.txt | grep -q "0 passed, 1 failed (no odd flash code"
+	vvp -n $< +case=tests/cases/missing_codes.txt | grep -q "0 passed, 1 failed (cannot open"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -14,7 +14,7 @@ module requant_selfcheck;
 
   always #15.625 clk = ~clk;
 
-  int seq3[$];
+  int case_codes[$];
   string case_file = "tests/cases/requant_overload_codes.txt";
 
   // codes of a case file, lines starting with # skipped
@@ -32,11 +32,11 @@ module requant_selfcheck;
       end else if (character == "-" || (character >= "0" && character <= "9")) begin
         status = $ungetc(character, handle);
         status = $fscanf(handle, "%d", code);
-        if (status != 1) begin
-          $display("requantizer self-check: 0 passed, 1 failed (unreadable code in %s)", path);
+        if (status != 1 || code % 2 == 0 || code > 7 || code < -7) begin
+          $display("requantizer self-check: 0 passed, 1 failed (no odd flash code within 7 in %s)", path);
           $finish;
         end
-        seq3.push_back(code);
+        case_codes.push_back(code);
       end else if (character != " " && character != 10 && character != 13 && character != 9) begin
         $display("requantizer self-check: 0 passed, 1 failed (stray character in %s)", path);
         $finish;
@@ -44,7 +44,7 @@ module requant_selfcheck;
       character = $fgetc(handle);
     end
     $fclose(handle);
-    if (seq3.size() == 0) begin
+    if (case_codes.size() == 0) begin
       $display("requantizer self-check: 0 passed, 1 failed (no codes in %s)", path);
       $finish;
     end
@@ -141,9 +141,10 @@ module requant_selfcheck;
         apply(odd_code(7.9 * $sin(6.283185307 * k / period)));
     end
 
+    void'($value$plusargs("case=%s", case_file));
     read_case(case_file);
-    restart_at(seq3[0]);
-    foreach (seq3[i]) apply(seq3[i]);
+    restart_at(case_codes[0]);
+    foreach (case_codes[i]) apply(case_codes[i]);
 
     repeat (2) @(posedge clk);
     $display("cycles %0d, peak |A| %0d, peak |B| %0d, peak |c| %0d half units", cycles, peak_a, peak_b, peak_corr);
