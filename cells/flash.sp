@@ -7,7 +7,7 @@ xladder VREFP VREFN tp3 tp2 tp1 tmid tn1 tn2 tn3 VSSA ladder
 xdn1 clkdb CLK VSSA VSSA sg13_lv_nmos w=0.5u l=1.5u ; weak on purpose
 xdp1 clkdb CLK VDDA VDDA sg13_lv_pmos w=1u l=1.5u ; weak on purpose
 xdc clkdb VSSA cap_cmim w=5.48u l=5.48u ; 45 fF
-xdn2 clkd clkdb VSSA VSSA sg13_lv_nmos w=2u l=0.13u
+xdn2 clkd clkdb VSSA VSSA sg13_lv_nmos w=2u l=0.13u ; half of xdp2 for even edges
 xdp2 clkd clkdb VDDA VDDA sg13_lv_pmos w=4u l=0.13u ; drives 28 reset gates
 
 * COMPARATORS, THRESHOLDS -150 TO +150 MV

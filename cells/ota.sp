@@ -4,25 +4,25 @@
 
 * BIAS
 xmb0 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 ; unit finger, 10 uA
-xmb1 VBP IBIAS VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
+xmb1 VBP IBIAS VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 ; 10 uA into the cascode bias chain
 xrbp PBIAS VBP VSSA rppd w=1u l=58u b=0 ; 15k, sets the headroom of the top sources
 xmb2 PBIAS PBIAS VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 ; one top finger
-xmb3 VBN PBIAS VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1
+xmb3 VBN PBIAS VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 ; one top finger, 10 uA
 xrbn VBN NBIAS VSSA rppd w=1u l=58u b=0 ; 15k, sets the headroom of the bottom sinks
 xmb4 NBIAS NBIAS VSSA VSSA sg13_lv_nmos w=4u l=3u ng=1 ; one bottom finger
 
 * INPUT PAIR
 xmt TAIL CMCTL VSSA VSSA sg13_lv_nmos w=8u l=0.5u ng=8 ; 80 uA, whole tail set by CMFB, short for a fast mirror
-xm1 FA INP TAIL VSSA sg13_lv_nmos w={wpair} l={lpair} ng=8
-xm2 FB INN TAIL VSSA sg13_lv_nmos w={wpair} l={lpair} ng=8
+xm1 FA INP TAIL VSSA sg13_lv_nmos w={wpair} l={lpair} ng=8 ; OTA1 48u/3u, 144 um2 for offset
+xm2 FB INN TAIL VSSA sg13_lv_nmos w={wpair} l={lpair} ng=8 ; as xm1
 
 * FOLDED CASCODE
 xm3 FA PBIAS VDDA VDDA sg13_lv_pmos w=48u l=2u ng=8 ; 80 uA, long for offset
 xm4 FB PBIAS VDDA VDDA sg13_lv_pmos w=48u l=2u ng=8 ; 80 uA, long for offset
-xm5 X1N VBP FA VDDA sg13_lv_pmos w=16u l=0.3u ng=4
-xm6 X1P VBP FB VDDA sg13_lv_pmos w=16u l=0.3u ng=4
-xm7 X1N VBN BA VSSA sg13_lv_nmos w=16u l=0.3u ng=4
-xm8 X1P VBN BB VSSA sg13_lv_nmos w=16u l=0.3u ng=4
+xm5 X1N VBP FA VDDA sg13_lv_pmos w=16u l=0.3u ng=4 ; short cascode, pole above crossover
+xm6 X1P VBP FB VDDA sg13_lv_pmos w=16u l=0.3u ng=4 ; as xm5
+xm7 X1N VBN BA VSSA sg13_lv_nmos w=16u l=0.3u ng=4 ; short cascode, pole above crossover
+xm8 X1P VBN BB VSSA sg13_lv_nmos w=16u l=0.3u ng=4 ; as xm7
 xm9 BA NBIAS VSSA VSSA sg13_lv_nmos w=16u l=3u ng=4 ; 40 uA, long for offset
 xm10 BB NBIAS VSSA VSSA sg13_lv_nmos w=16u l=3u ng=4 ; 40 uA, long for offset
 
@@ -41,13 +41,13 @@ xccn MCN X1P cap_cmim w=21.6u l=21.6u ; 0.7 pF Miller
 * CMFB
 xrsp SENSEP CMS VSSA rppd w=0.5u l=190u b=0 ; 100k sense
 xrsn SENSEN CMS VSSA rppd w=0.5u l=190u b=0 ; 100k sense
-xcsp SENSEP CMS cap_cmim w=8u l=8u
-xcsn SENSEN CMS cap_cmim w=8u l=8u
+xcsp SENSEP CMS cap_cmim w=8u l=8u ; 96 fF, feeds the sense node forward past 100k
+xcsn SENSEN CMS cap_cmim w=8u l=8u ; as xcsp
 xmc0 CTAIL IBIAS VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 ; 20 uA
-xmc1 CD1 CMS CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2
-xmc2 CD2 VCM CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2
+xmc1 CD1 CMS CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2 ; CMFB pair, 10 uA each
+xmc2 CD2 VCM CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2 ; as xmc1
 xmc3 CD1 CD1 VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; wide for headroom at 1.08 V
 xmc4 CD2 CD2 VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; wide for headroom at 1.08 V
-xmc5 CMCTL CD2 VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2
-xmc6 CMCTL CMCTL VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1
+xmc5 CMCTL CD2 VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; mirrors xmc4 into the tail control
+xmc6 CMCTL CMCTL VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1 ; short, with xmt for a fast CM pole
 .ends

@@ -85,13 +85,13 @@ Minor findings of the first review
      - sine and halfscale benches.
    * - Short-channel StrongARM inputs have almost no overdrive at 0.6 V common mode and ss_cold.
      - Comparator inputs at L = 0.5 um.
-     - flash bench at ss_cold (resolve time 2.5 ns).
+     - flash bench at ss_cold (resolve time 2.5 ns on the schematic).
    * - The noise budget was stated at a corner where quantization noise is not largest.
      - Budget stated at ss_cold.
      - Not yet. The model's sndr row covers it.
    * - integ1 swings about twice as far as in a plain 3-bit loop.
      - C1 sized from the dual-quantization loop for 25 mV per unit and an 18 u peak.
-     - sine bench prints the integ1 swing (372 mV peak differential at tt).
+     - sine bench prints the integ1 swing (372 mV peak differential at tt, schematic, in the signoff run of commit 2cd6c76).
 
 Second review
 -------------
