@@ -3,14 +3,12 @@ OTA2 loop gain in the second integrator
 * SUPPLY, REFERENCES AND BIAS
 vdd vdda 0 {vdd}
 vrefp vrefp_src 0 0.85
-rrefp vrefp_src vrefp 1
-crefp vrefp 0 10n
+rrefp vrefp_src vrefp 20
 vrefn vrefn_src 0 0.35
-rrefn vrefn_src vrefn 1
-crefn vrefn 0 10n
+rrefn vrefn_src vrefn 20
 vcm vcm_src 0 0.6
-rcm vcm_src vcm 1
-ccm vcm 0 10n
+rcm vcm_src vcm 20
+xdecap vrefp vrefn vcm 0 refdecap
 ibias 0 ibias 10u
 xbias ibias ib1 ib2 vdda 0 bias
 
@@ -18,7 +16,8 @@ xbias ibias ib1 ib2 vdda 0 bias
 rinp vcm inp 50
 rinn vcm inn 50
 
-* STATIC DAC CONTROLS, OUTER AND CORRECTIONS AT ZERO, INNER AT +1
+* STATIC DAC CONTROLS, OUTER HELD AT ZERO BY ITS RESET, CORRECTIONS AT ZERO, INNER AT +1
+* The resonator holds the operating point, as the loop does in the modulator.
 vhi hi_src 0 {vdd}
 rhi hi_src hi 100
 vlo lo_src 0 0
@@ -29,7 +28,7 @@ vclk clk_src 0 0
 rclk clk_src clk 50
 
 * FIRST INTEGRATOR, CLOSED
-xi1 inp inn x1p x1n x1p x1n lo hi lo vrefp vrefn vcm ib1 vdda 0 integ1
+xi1 inp inn x1p x1n x1p x1n yp yn lo hi lo clk lo vrefp vrefn vcm ib1 vdda 0 integ1
 cwx1p x1p 0 30f ; estimated wire load, integ1 to integ2
 cwx1n x1n 0 30f ; estimated wire load, integ1 to integ2
 
@@ -49,16 +48,6 @@ izn 0 jn dc 0 ac 0
 xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 vrefp vrefn vdda 0 flash
 cwyp yp 0 40f ; estimated wire load, integ2 to the comparators
 cwyn yn 0 40f ; estimated wire load, integ2 to the comparators
-
-* DC SERVO
-* The inner code +1 leaves a net current in integ2, which no static code can
-* cancel. A resistor and a 1 GH inductor from the integ2 outputs back to the
-* integ1 inputs hold the operating point as the modulator does, and are open
-* at every frequency of the sweep.
-rsvp yp svp 10k
-lsvp svp inn 1g
-rsvn yn svn 10k
-lsvn svn inp 1g
 
 .control
 set units=degrees
@@ -85,8 +74,8 @@ let ugf = -1
 let phu = 1000
 meas ac ugf when tdb=0 fall=last > /dev/null
 meas ac phu find tph when tdb=0 fall=last > /dev/null
-* The servo reaches the OTA input below 1 kHz and the OTA pole sits above
-* 20 kHz, so the DC gain is read at 10 kHz.
+* The resonator closes a DC loop around both integrators near 289 kHz, so the OTA gain is
+* read at 10 kHz, well below the OTA's own pole.
 let gain = -1000
 let adb = db(ac1.aota)
 meas ac gain find adb at=10k > /dev/null

@@ -1,4 +1,4 @@
-Modulator from a 1 us supply ramp, bias and common-mode settling
+Modulator from a 1 us supply ramp, settling of bias, common modes and integrator states
 .param vdd_start=0 vdda_ramp=1u
 .param vin_dc=0 vin_amp=0 fin=150k t_reset=1.1u
 .include $ROOT/cells/integ2.sp
@@ -16,6 +16,8 @@ let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.yp) + v(xdut.yn)) / 2
 let ib1 = v(xdut.ib1)
 let ib2 = v(xdut.ib2)
-wrdata settle.txt cm1 cm2 ib1 ib2
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let y = v(xdut.yp) - v(xdut.yn)
+wrdata settle.txt cm1 cm2 ib1 ib2 x1 y
 .endc
 .end

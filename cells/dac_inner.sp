@@ -11,26 +11,26 @@ xu0 SUMP SUMN T0 VREFP VREFN VDDA VSSA dac_inner_unary
 
 * CORRECTION DAC, 8 HALF UNITS
 xc3 c3p c3n CP3 CZ3 CN3 VREFP VREFN VCM VDDA VSSA dac_inner_tri wn=2u wp=4u
-xrc3p c3p SUMP VSSA rppd w=0.5u l=126.02u b=0 ; 65.1k path less 1.0k of switch at tt
-xrc3n c3n SUMN VSSA rppd w=0.5u l=126.02u b=0 ; as xrc3p
+xrc3p c3p SUMP VSSA rppd w=0.5u l=124.84u b=0 ; 64.5k path less 1.0k of switch at tt
+xrc3n c3n SUMN VSSA rppd w=0.5u l=124.84u b=0 ; as xrc3p
 
 * CORRECTION DAC, 4 HALF UNITS
 xc2 c2p c2n CP2 CZ2 CN2 VREFP VREFN VCM VDDA VSSA dac_inner_tri wn=1u wp=2u
-xrc2p c2p SUMP VSSA rppd w=0.5u l=252.17u b=0 ; 130.2k path less 2.0k of switch
-xrc2n c2n SUMN VSSA rppd w=0.5u l=252.17u b=0 ; as xrc2p
+xrc2p c2p SUMP VSSA rppd w=0.5u l=250.0u b=0 ; 129.1k path less 2.0k of switch
+xrc2n c2n SUMN VSSA rppd w=0.5u l=250.0u b=0 ; as xrc2p
 
 * CORRECTION DAC, 2 HALF UNITS
 xc1 c1p c1n CP1 CZ1 CN1 VREFP VREFN VCM VDDA VSSA dac_inner_tri wn=0.5u wp=1u
-xrc1p c1p SUMP VSSA rppd w=0.5u l=504.5u b=0 ; 260.4k path less 4.1k of switch
-xrc1n c1n SUMN VSSA rppd w=0.5u l=504.5u b=0 ; as xrc1p
+xrc1p c1p SUMP VSSA rppd w=0.5u l=499.97u b=0 ; 258.1k path less 4.1k of switch
+xrc1n c1n SUMN VSSA rppd w=0.5u l=499.97u b=0 ; as xrc1p
 
 * CORRECTION DAC, 1 HALF UNIT
-* Two bars in series, because 520.8k in one bar would pass the 1 mm limit of rppd.
+* Two bars in series, because 516.3k in one bar would pass the 1 mm limit of rppd.
 xc0 c0p c0n CP0 CZ0 CN0 VREFP VREFN VCM VDDA VSSA dac_inner_tri wn=0.5u wp=1u
-xrc0pa c0p c0pm VSSA rppd w=0.5u l=508.5u b=0 ; half of 520.8k less 4.1k of switch
-xrc0pb c0pm SUMP VSSA rppd w=0.5u l=508.5u b=0 ; as xrc0pa
-xrc0na c0n c0nm VSSA rppd w=0.5u l=508.5u b=0 ; as xrc0pa
-xrc0nb c0nm SUMN VSSA rppd w=0.5u l=508.5u b=0 ; as xrc0pa
+xrc0pa c0p c0pm VSSA rppd w=0.5u l=504.07u b=0 ; half of 516.3k less 4.1k of switch
+xrc0pb c0pm SUMP VSSA rppd w=0.5u l=504.07u b=0 ; as xrc0pa
+xrc0na c0n c0nm VSSA rppd w=0.5u l=504.07u b=0 ; as xrc0pa
+xrc0nb c0nm SUMN VSSA rppd w=0.5u l=504.07u b=0 ; as xrc0pa
 .ends
 
 .subckt dac_inner_unary SUMP SUMN T VREFP VREFN VDDA VSSA
@@ -47,10 +47,10 @@ xmn2 tt tb VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xmp1
 * does not depend on the code.
 xmsp1 VREFN tt xp VSSA sg13_lv_nmos w=1u l=0.3u ng=1 ; about 2k at tt with xmsp2, 1.3% of the path
 xmsp2 VREFP tt xp VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; as xmsp1
-xrp xp SUMP VSSA rppd w=0.5u l=291.95u b=0 ; 150.4k path less 2k of switch at tt
+xrp xp SUMP VSSA rppd w=0.5u l=303.96u b=0 ; 156.5k path less 2k of switch at tt
 xmsn1 VREFN tb xn VSSA sg13_lv_nmos w=1u l=0.3u ng=1 ; as xmsp1
 xmsn2 VREFP tb xn VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; as xmsp2
-xrn xn SUMN VSSA rppd w=0.5u l=291.95u b=0 ; as xrp
+xrn xn SUMN VSSA rppd w=0.5u l=303.96u b=0 ; as xrp
 .ends
 
 .subckt dac_inner_tri XP XN P Z N VREFP VREFN VCM VDDA VSSA wn=1u wp=2u

@@ -1,4 +1,4 @@
-.subckt dqdsm INP INN VREFP VREFN VCM IBIAS CLK
+.subckt dqdsm INP INN VREFP VREFN VCM IBIAS CLK RST_N
 + THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
 + INNER_T6 INNER_T5 INNER_T4 INNER_T3 INNER_T2 INNER_T1 INNER_T0
 + OUT_P OUT_Z OUT_N
@@ -9,8 +9,11 @@
 xbias IBIAS IB1 IB2 VDDA VSSA bias
 xclk CLK CLKC VDDA VSSA clkbuf
 
+* REFERENCE DECOUPLING
+xdecap VREFP VREFN VCM VSSA refdecap
+
 * LOOP FILTER
-xint1 INP INN X1P X1N X1P X1N OUT_P OUT_Z OUT_N VREFP VREFN VCM IB1 VDDA VSSA integ1
+xint1 INP INN X1P X1N X1P X1N YP YN OUT_P OUT_Z OUT_N CLKC RST_N VREFP VREFN VCM IB1 VDDA VSSA integ1
 xint2 X1P X1N YP YN YP YN
 + INNER_T6 INNER_T5 INNER_T4 INNER_T3 INNER_T2 INNER_T1 INNER_T0
 + CORR_P3 CORR_P2 CORR_P1 CORR_P0 CORR_Z3 CORR_Z2 CORR_Z1 CORR_Z0 CORR_N3 CORR_N2 CORR_N1 CORR_N0

@@ -4,12 +4,12 @@
 xota SUMP SUMN OUTP OUTN FBP FBN VCM IBIAS VDDA VSSA ota wpair=16u lpair=1u
 
 * COUPLING RESISTORS
-xr12p INP SUMP VSSA rppd w=1u l=50.4u b=0 ; 13.02k, R12 C2 = Ts / 0.6
-xr12n INN SUMN VSSA rppd w=1u l=50.4u b=0 ; as xr12p
+xr12p INP SUMP VSSA rppd w=1u l=49.97u b=0 ; 12.91k, R12 C2 = Ts / 0.605
+xr12n INN SUMN VSSA rppd w=1u l=49.97u b=0 ; as xr12p
 
 * FEEDBACK, RZ IN SERIES WITH C2
-xrzp SUMP ZP VSSA rppd w=1u l=18u b=0 ; 4.69k, Rz C2 = 0.601 Ts compensates the half-period DAC delay
-xrzn SUMN ZN VSSA rppd w=1u l=18u b=0 ; as xrzp
+xrzp SUMP ZP VSSA rppd w=1u l=19.92u b=0 ; 5.18k, Rz C2 = 0.663 Ts compensates the DAC delay with the resonator
+xrzn SUMN ZN VSSA rppd w=1u l=19.92u b=0 ; as xrzp
 xc2p ZP FBN cap_cmim w=51.6u l=51.6u ; 4.0 pF, keeps the DAC bars at or under 0.52 M
 xc2n ZN FBP cap_cmim w=51.6u l=51.6u ; as xc2p
 

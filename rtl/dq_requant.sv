@@ -68,28 +68,38 @@ module dq_requant (
 
   assign c_mag = 4'(c_negative ? -c : c);
 
-  // REGISTERS
-  always_ff @(negedge clk or negedge rst_n) begin
+  // OUTER DECISION
+  // Combinational from THERM and the state, which moves on the rising edge, so OUT settles
+  // early in the high phase and holds until the next rising edge. dac_tri registers it on
+  // the falling edge. Reset forces the zero level.
+  assign out_p = rst_n & (d == 2'sd1);
+  assign out_z = ~rst_n | (d == 2'sd0);
+  assign out_n = rst_n & (d == -2'sd1);
+
+  // STATE, RISING EDGE
+  // THERM still holds the last code here, because the SR latches change about 1.3 ns later.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       a_prev  <= '0;
       b_prev  <= '0;
       b_prev2 <= '0;
+    end else begin
+      a_prev  <= a_next[4:0];
+      b_prev  <= b_next;
+      b_prev2 <= b_prev;
+    end
+  end
+
+  // INNER AND CORRECTION CONTROLS, FALLING EDGE
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       inner_t <= 7'b0000111;
-      out_p   <= 1'b0;
-      out_z   <= 1'b1;
-      out_n   <= 1'b0;
       corr_p  <= 4'b0000;
       corr_z  <= 4'b1111;
       corr_n  <= 4'b0000;
       code    <= 3'd3;
     end else begin
-      a_prev  <= a_next[4:0];
-      b_prev  <= b_next;
-      b_prev2 <= b_prev;
       inner_t <= therm;
-      out_p   <= (d == 2'sd1);
-      out_z   <= (d == 2'sd0);
-      out_n   <= (d == -2'sd1);
       corr_p  <= c_negative ? 4'b0000 : c_mag;
       corr_n  <= c_negative ? c_mag : 4'b0000;
       corr_z  <= ~c_mag;

@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT))
 from scripts.code_record import flash_codes, read_wrdata  # noqa: E402
 from scripts.dsm_metrics import plain_mean  # noqa: E402
 
-SETTLE = 44
+SETTLE = 20
 RECORD = 256
 HALF_SCALE_V = 0.25
-STOP = "9.5u"           # past the 300th rising edge and its CODE sample
+STOP = "8.66u"          # past the 276th rising edge and its CODE sample
 
 
 def deck_text(vin_dc):
@@ -28,6 +28,7 @@ def deck_text(vin_dc):
     lines += [f".include {ROOT / 'cells' / name}.sp" for name in ("integ2", "flash", "dqdsm")]
     lines += [
         fixture,
+        (ROOT / "benches" / "initial.inc").read_text(),
         ".save v(code2) v(code1) v(code0)",
         ".control",
         "set wr_singlescale",

@@ -14,7 +14,7 @@ UNIT_MV = 500.0 / 7      # code +7 stands for +0.5 V differential
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=40)
+    parser.add_argument("--settle", type=int, default=10)
     parser.add_argument("--record", type=int, default=64)
     parser.add_argument("--file", default="codes.txt")
     args = parser.parse_args()

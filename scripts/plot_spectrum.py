@@ -20,7 +20,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("codes")
     parser.add_argument("png")
-    parser.add_argument("--settle", type=int, default=64)
+    parser.add_argument("--settle", type=int, default=20)
     parser.add_argument("--record", type=int, default=640)
     parser.add_argument("--bin", type=int, default=3)
     parser.add_argument("--supply", type=float, default=1.2)

@@ -12,7 +12,7 @@ from scripts.dsm_metrics import sndr_db  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--settle", type=int, default=64)
+    parser.add_argument("--settle", type=int, default=20)
     parser.add_argument("--record", type=int, default=640)
     parser.add_argument("--bin", type=int, default=3)
     parser.add_argument("--band-bins", type=int, default=10)

@@ -74,8 +74,9 @@ module requant_selfcheck;
     #1;
     if (rst_n) begin
       int a_now, b_now, corr_half, onehot;
-      a_now = int'(dut.a_prev);
-      b_now = int'(dut.b_prev);
+      // A[n] and B[n] are registered at the next rising edge, so they are read before the register
+      a_now = int'(dut.a_next);
+      b_now = int'(dut.b_next);
       corr_half = 0;
       for (int j = 0; j < 4; j++) begin
         corr_half += (int'(corr_p[j]) - int'(corr_n[j])) << j;
