@@ -5,7 +5,7 @@ CONFIG := signoff/dqdsm.toml
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim selfcheck pytest signoff test spectrum clean
+.PHONY: all cosim selfcheck pytest signoff test spectrum crossed settings clean
 
 all: cosim
 
@@ -41,6 +41,39 @@ test: pytest selfcheck signoff
 spectrum: cosim
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/dqdsm.sim.sine/spec/sine/tt/codes.txt doc/spectrum_tt.png
+
+# CROSSED CORNERS, OUTSIDE CI
+# Each block's shortest bench at the corners past the locked three. Benches run in parallel
+# under -j, corners one after another, so no two runs share a folder.
+CROSSED_BENCHES := ota1_loop ota2_loop dac_tri flash startup
+CROSSED_CORNERS := sf fs ss_hot_low ff_cold_high ss_fast_rc ff_slow_rc
+
+crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
+
+build/crossed/%.log: $(COSIM)
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+		echo "== $* $$corner"; $(SIGNOFF) sim corners/crossed.toml $* --corner $$corner; \
+	done > $@.part 2>&1
+	mv $@.part $@
+
+# SIMULATOR SETTINGS, OUTSIDE CI
+# Full-length records under gear and trapezoidal integration at every corner a bench runs at.
+# Each run has its own folder, so make -j can run them side by side.
+SETTINGS_RUNS := $(foreach m,gear trap,$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
+	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))
+
+settings: $(SETTINGS_RUNS:%=build/settings/%.log)
+	grep -h -E "^(sine|offset|startup|halfscale)_" $^ > build/settings/summary.txt
+	cat build/settings/summary.txt
+
+build/settings/decks.stamp: scripts/settings_decks.py benches/sine.sp benches/offset.sp benches/startup.sp
+	$(PYTHON) scripts/settings_decks.py && touch $@
+
+build/settings/%.log: build/settings/decks.stamp $(COSIM)
+	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		$(if $(findstring offset_,$*),--samples 4) --out build/settings/run.$* > $@.part 2>&1
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole modulator at plus and minus half scale: error of the mean of 256 codes."""
+import argparse
 import os
 import subprocess
 import sys
@@ -16,7 +17,7 @@ HALF_SCALE_V = 0.25
 STOP = "8.66u"          # past the 276th rising edge and its CODE sample
 
 
-def deck_text(vin_dc):
+def deck_text(vin_dc, options=""):
     fixture = (ROOT / "benches" / "modulator.inc").read_text().replace("$ROOT", str(ROOT))
     lines = [
         f"Modulator at {vin_dc:+.3f} V differential DC",
@@ -25,6 +26,8 @@ def deck_text(vin_dc):
         ".param vdd_start={vdd} vdda_ramp=100p",
         f".param vin_dc={vin_dc} vin_amp=0 fin=150k t_reset=100n",
     ]
+    if options:
+        lines.append(f".options {options}")
     lines += [f".include {ROOT / 'cells' / name}.sp" for name in ("integ2", "flash", "dqdsm")]
     lines += [
         fixture,
@@ -41,10 +44,10 @@ def deck_text(vin_dc):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, vin_dc):
+def run(folder, name, vin_dc, options=""):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "deck.sp").write_text(deck_text(vin_dc))
+    (work / "deck.sp").write_text(deck_text(vin_dc, options))
     with open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     text = (work / "run.log").read_text()
@@ -59,9 +62,12 @@ def error_pct(mean, ideal):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--options", default="", help="extra .options line, for comparing simulator settings")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    positive = run(folder, "pos", HALF_SCALE_V)
-    negative = run(folder, "neg", -HALF_SCALE_V)
+    positive = run(folder, "pos", HALF_SCALE_V, args.options)
+    negative = run(folder, "neg", -HALF_SCALE_V, args.options)
     print(f"error_pos_pct = {error_pct(positive, 0.5):.4f}")
     print(f"error_neg_pct = {error_pct(negative, -0.5):.4f}")
 
