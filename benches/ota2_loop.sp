@@ -91,7 +91,16 @@ if phu gt 999
   echo "ERROR: no phase at the differential crossing"
   let fail = 1
 end
-let pm = 180 + phu
+* The resonator turns the phase by a full turn near 289 kHz, so the phase at the crossing
+* is taken along the curve from 2 MHz, where it is that of an integrator and unambiguous.
+let ph2m = 1000
+meas ac ph2m find tph at=2meg > /dev/null
+if ph2m gt 999
+  echo "ERROR: no phase at 2 MHz"
+  let fail = 1
+end
+let base = ph2m - 360*floor((ph2m + 180)/360)
+let pm = 180 + base + phu - ph2m
 let ugf_mhz = ugf/1e6
 
 * COMMON MODE

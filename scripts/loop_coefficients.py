@@ -11,7 +11,7 @@ T_OUTER = 8                          # outer DAC step in units
 
 # DAC TIMING, IN CLOCK PERIODS AFTER THE SAMPLING EDGE
 # Half a period to the falling edge, plus the clock-to-switch delay of each path at tt.
-DELAY_OUTER = 0.5 + 0.40e-9 / TS     # clkbuf, retiming flip-flop and gate drive in dac_tri
+DELAY_OUTER = 0.5 + 0.49e-9 / TS     # clkbuf, retiming flip-flop and gate drive in dac_tri
 DELAY_INNER = 0.5 + 0.75e-9 / TS     # logic clock-to-output, pin bridge and dac_inner drivers
 
 # RC CENTRING
