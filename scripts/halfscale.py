@@ -44,14 +44,19 @@ def deck_text(vin_dc, options=""):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, vin_dc, options=""):
+def start(folder, name, vin_dc, options=""):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     (work / "deck.sp").write_text(deck_text(vin_dc, options))
-    with open(work / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    log = open(work / "run.log", "w")
+    return work, log, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(work, log, process, vin_dc):
+    returncode = process.wait()
+    log.close()
     text = (work / "run.log").read_text()
-    if result.returncode != 0 or "Error" in text or "error:" in text:
+    if returncode != 0 or "Error" in text or "error:" in text:
         sys.exit(f"halfscale: ngspice failed at {vin_dc:+} V, see {work / 'run.log'}")
     codes = flash_codes(read_wrdata(work / "codes.txt"), SETTLE, RECORD, float(os.environ["SIGNOFF_VDD"]))
     return plain_mean(codes) / 7.0
@@ -66,8 +71,13 @@ def main():
     parser.add_argument("--options", default="", help="extra .options line, for comparing simulator settings")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    positive = run(folder, "pos", HALF_SCALE_V, args.options)
-    negative = run(folder, "neg", -HALF_SCALE_V, args.options)
+    # both polarities at once, each one ngspice thread in its own folder
+    runs = {vin_dc: start(folder, name, vin_dc, args.options)
+            for name, vin_dc in (("pos", HALF_SCALE_V), ("neg", -HALF_SCALE_V))}
+    for _, _, process in runs.values():
+        process.wait()
+    positive = finish(*runs[HALF_SCALE_V], HALF_SCALE_V)
+    negative = finish(*runs[-HALF_SCALE_V], -HALF_SCALE_V)
     print(f"error_pos_pct = {error_pct(positive, 0.5):.4f}")
     print(f"error_neg_pct = {error_pct(negative, -0.5):.4f}")
 
