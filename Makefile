@@ -1,13 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dqdsm.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim selfcheck pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim layout layout-plot selfcheck pytest signoff test spectrum crossed settings clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -17,6 +18,13 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen ../../rtl/dq_requant_cosim.v ../../rtl/dq_requant.sv > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/integ1.py -rd out=build/layout/integ1.gds
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png
 
 build/selfcheck/requant: rtl/dq_requant.sv tests/rtl/requant_selfcheck.sv
 	mkdir -p build/selfcheck
@@ -31,8 +39,9 @@ selfcheck: build/selfcheck/requant
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/integ1.toml
 
 test: pytest selfcheck signoff
 	@echo "open rows and parts (signoff/pending):"

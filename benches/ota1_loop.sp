@@ -39,8 +39,16 @@ cwx1p x1p 0 30f ; estimated wire load, integ1 to integ2
 cwx1n x1n 0 30f ; estimated wire load, integ1 to integ2
 
 * SECOND INTEGRATOR AND FLASH AS LOAD
+* A configuration that lists only integ1 supplies none of the other cells, so the deck
+* includes every one that it reaches. signoff drops these copies where a cell is listed.
 .include $ROOT/cells/integ2.sp
 .include $ROOT/cells/flash.sp
+.include $ROOT/cells/ota.sp
+.include $ROOT/cells/dac_inner.sp
+.include $ROOT/cells/ladder.sp
+.include $ROOT/cells/comparator.sp
+.include $ROOT/cells/bias.sp
+.include $ROOT/cells/refdecap.sp
 xi2 x1p x1n yp yn yp yn lo lo lo hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo
 + vrefp vrefn vcm ib2 vdda 0 integ2
 xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 vrefp vrefn vdda 0 flash

@@ -133,3 +133,85 @@ Second review
      - Hann window, bins 0 and 1 as DC, the tone's bin and its neighbours as signal, the rest of the band as noise.
        The 427-code option is dropped.
      - ``tests/test_measurements.py`` and the sine bench.
+
+Third review
+------------
+
+The review of the first whole-circuit landing, and of the plan change it led to, found the cases below. The first
+five were raised against the landed circuit, the rest against the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OUT_P, OUT_Z and OUT_N switch the outer element straight from the logic's registers and routing, so rise and
+       fall delays and routed skew move each edge by tens of picoseconds in a code-dependent way, where 100 ps is
+       0.026 u a transition.
+     - high
+     - Three identical flip-flops inside dac_tri register the controls on the falling edge of the macro's buffered
+       clock, with an asynchronous reset into the zero state.
+     - Rows dac_skew (controls 300 ps apart in either order, at most 20 ps of shift) and dac_tau_spread (at most
+       20 ps) on the dac_tri bench at every corner.
+   * - 2
+     - With its NTF zeros at DC the loop has 66.5 dB of SQNR at 1.21 of nominal RC before thermal noise and jitter,
+       so the model's sndr row would stand within about 1 dB of its limit at ss_cold.
+     - high
+     - A resonator (1365 kOhm a side from the integ2 output to the integ1 summing node) moves the zeros to 289 kHz,
+       and the coefficients are fitted again with it: 69.5 to 77.9 dB over the RC range in the behavioral check.
+     - ``scripts/loop_check.py`` over 0.81, 1.0 and 1.21 of nominal RC, the sine bench at tt, and the model's sndr
+       row once it is built.
+   * - 3
+     - A whole signoff run spent 300 to 480 CPU minutes (finding 9 below), past what a 2-core machine can run in
+       CI's 120 minutes.
+     - high
+     - Bench initial conditions, the half-scale polarities run side by side, and a comparison of integration
+       methods on full-length records. The budget is still missed, and the miss is recorded with its figures.
+     - Cost per cycle, summed CPU and longest run in ``doc/design_notes.md``; CI wall time.
+   * - 4
+     - settle_ns followed only the bias and the common modes, which track the supply ramp, while the integrators
+       start at their rails and take 16 to 25 cycles to come back.
+     - medium
+     - The startup bench also follows both integrators' differential outputs until they stay within the sine
+       bench's peak swing, and settle_ns is the latest of all its traces.
+     - startup row at every corner.
+   * - 5
+     - The benches fed the references through 1 Ohm and 10 nF, which hides how the element's spikes and its
+       code-dependent static current move them.
+     - medium
+     - 20 pF of on-chip decoupling on each reference (``refdecap``), and every bench feeds the references through
+       20 Ohm, the source impedance that the IP assumes.
+     - dac_tri bench (transition charges through that source) and the whole-modulator benches.
+   * - 9
+     - The CPU budget could not carry the record lengths that stay.
+     - high
+     - As case 3.
+     - As case 3.
+   * - 10
+     - Sampling OUT in dac_tri on the falling edge while the state also moved on the falling edge left 0.1 to 0.3 ns
+       of hold margin between two clock trees.
+     - high
+     - The requantizer's state moves to the rising edge, while THERM still holds the last code, so OUT settles early
+       in the high phase and holds until the next rising edge. INNER_T, the correction controls and CODE stay on the
+       falling edge, bit-true to the first RTL.
+     - Requantizer self-check; a side-by-side Icarus run of the old and new RTL (200,000 random cycles with
+       resets, identical outputs, recorded in ``doc/design_notes.md``).
+   * - 11
+     - A reference source impedance with decoupling turns the code-dependent reference current into distortion.
+     - medium
+     - As case 5. The element's static load depends only on abs(d), which scales both levels alike, so the dummy
+       pair is not needed.
+     - dac_tri bench; the model's sfdr row once it is built.
+   * - 12
+     - With the last register in dac_tri, OUT follows the live flash code during reset, and the flip-flops power up
+       in any of eight states.
+     - high
+     - The logic forces OUT_Z high while reset is asserted, and the flip-flops reset into the zero state from the
+       macro's RST_N pin.
+     - startup bench (reset held for 1.1 us), dac_tri bench (reset into zero), and the reset test in Icarus once it
+       is built.

@@ -6,24 +6,56 @@ them. Every figure here comes from the schematic (no layout has been drawn yet).
 
 ## Loop
 
-The loop coefficients come from impulse-invariant matching of the continuous-time loop, with a 0.5 Ts DAC delay,
-to NTF(z) = (1 - z^-1)^2 / (1 - 0.6 z^-1 + 0.2 z^-2). `scripts/loop_coefficients.py` derives k1 k12 = 0.6,
-k_inner = 1.039 and Rz C2 / Ts = 0.601 and prints every component value from them and the 25 mV-per-unit scaling.
+The loop is matched by least squares to NTF(z) = (1 - 2 cos(w0) z^-1 + z^-2) / (1 - 0.6 z^-1 + 0.2 z^-2), with its
+zeros at 289 kHz (the optimum for order 2 at a 500 kHz band). A resistor pair from the integ2 output back to the
+integ1 summing node, crossed for negative feedback, forms the resonator. `scripts/loop_coefficients.py` fits k12,
+k_inner, Rz C2 / Ts and the resonator gain to the first 24 samples of the target loop response, with the DAC pulse
+starting 0.5 Ts plus the inner path's delay after sampling. Without the resonator the fit is exact and gives the
+first landing's 0.6, 1.039 and 0.601. With it the fit is close, not exact, because the resonator also sees the Rz
+term of the integ2 output, which damps its poles slightly.
 
 | Element | Value per side |
 |---|---|
-| Rin | 20.0 kOhm |
+| Rin | 20.0 kOhm, 14 units of 1.43 kOhm |
 | C1 | 4.46 pF |
-| outer DAC path | 17.5 kOhm, switch included |
-| R12 | 13.02 kOhm |
+| outer DAC path | 17.5 kOhm, 12 units and the switch |
+| resonator | 1365 kOhm, 8 bars |
+| R12 | 12.91 kOhm |
 | C2 | 4.0 pF |
-| Rz | 4.70 kOhm |
-| inner DAC unit path | 150.4 kOhm |
-| correction paths (1, 2, 4, 8 half units) | 520.8, 260.4, 130.2, 65.1 kOhm |
+| Rz | 5.18 kOhm |
+| inner DAC unit path | 156.5 kOhm |
+| correction paths (1, 2, 4, 8 half units) | 516.3, 258.1, 129.1, 64.5 kOhm |
 
-`scripts/loop_check.py` runs the loop behaviorally with the bit-true requantizer. With 4096 samples at -3 dBFS it
-gave 73.9 dB SNDR at nominal RC, 69.2 dB at 0.81 of nominal and 69.6 dB at 1.21 of nominal, with integ1 peaking
-at 15 to 18 u and the quantizer input at 7 to 17 u.
+`scripts/loop_check.py` runs this loop behaviorally with the bit-true requantizer, exact state updates between
+switching instants, and every RC product scaled together. These are the behavioral check's figures (16,384 codes,
+-3 dBFS at 150 kHz, no thermal noise or jitter), not the project's model, and one record spreads by about 1 dB.
+
+| RC product | SQNR, zeros at DC | SQNR, resonator | peak x1 | peak quantizer input |
+|---|---|---|---|---|
+| 0.81 of nominal | 67.9 dB | 69.5 dB | 16.8 u | 13.1 u |
+| nominal | 72.9 dB | 77.9 dB | 14.6 u | 9.5 u |
+| 1.21 of nominal | 66.5 dB | 70.1 dB | 13.6 u | 8.1 u |
+
+Both ends lose most of their margin to the same mechanism: the requantization error reaches integ2 through integ1
+with one more RC factor than the correction does, so the cancellation leaks (1 - 1/s) of it at an RC scale s. A
+design point scaled to 0.94 or 0.97 of nominal moved the 0.81 end up and the 1.21 end down by about 1 dB each,
+within one record's spread, so the drawn values stay at nominal.
+
+The DACs switch 0.49 ns (outer, dac_tri bench at tt) and about 0.75 ns (inner and correction, logic delay and
+dac_inner drivers) after the falling edge. Delay differences between the outer path and the other two of 0, 0.36
+and 1.5 ns either way moved the SQNR by at most 1.5 dB at any RC end, within a record's spread.
+
+The resonator makes the loop gain finite at DC, so the modulator has a DC gain error of -g = -0.51%. The behavioral
+check reads -0.11 to -0.17 %FS at half scale over the RC range, against zero without the resonator. It also lets
+more shaped noise into the offset estimate: the sinc2 mean of 64 codes reads 0.12 mV rms away from the true input
+(16 DC inputs, behavioral), against 0.07 mV with the zeros at DC, which is small beside the 2 mV sigma.
+
+### Loop check before the resonator
+
+The first landing's loop check divided Rz C2 / Ts by the RC scale. Rz C2 grows with the RC product, and the direct
+path that it gives (Rz over the DAC resistance) does not move at all, so the old check made that path 1.5 times too
+strong at 0.81 of nominal and 0.68 times too weak at 1.21. It now multiplies, and the figures above come from the
+corrected check.
 
 ## Requantizer
 
@@ -32,6 +64,47 @@ B the running sum of A. This is NTF_D = (1 - z^-1)^2 / (1 - 0.45 z^-1)^2 scaled 
 integer and A cannot drift. A decision that would take A beyond +/-8 is moved one level, which keeps the correction
 c = -(A[n] + A[n-1]) within +/-15 half units. Only B saturates, at +/-127, and the self-check shows that it never
 gets there (peak |B| of 23 over 34,039 cycles of DC, square-wave, sine and review sequences, `make selfcheck`).
+
+The state (A and both B registers) is registered on the rising edge, while THERM still holds the last code. OUT_P,
+OUT_Z and OUT_N are combinational from THERM and the state, so they settle early in the high phase and hold until
+the next rising edge, and dac_tri registers them on the falling edge. Reset forces OUT_Z high. INNER_T, the
+correction controls and CODE stay registered on the falling edge. An Icarus run of the old and new RTL side by
+side, 200,000 cycles of random codes with runs of up to 40 equal codes and random resets, gave identical INNER_T,
+correction controls and CODE at every falling edge, and the new OUT as captured at the falling edge equal to the
+old registered OUT. The self-check now reads A[n] and B[n] before their register (a_next, b_next), because the
+registers hold A[n-1] and B[n-1] until the rising edge. In the co-simulation d_cosim's output delay is 0.4 ns, a
+standard-cell flip-flop's clock-to-output time at a few tens of fF (0.29 to 0.45 ns in the kit's typical and slow
+Liberty) with its pin buffer, in place of the 1 ns default.
+
+## Outer DAC element and references
+
+dac_tri registers OUT_P, OUT_Z and OUT_N in three identical flip-flops on the falling edge of the macro's buffered
+clock, so the element's edges no longer depend on the logic's registers and routing. The Z flip-flop stores the
+inverse of Z through a small inverter on its data input, so all three reset to zero under RST_N and stay one
+circuit. Each is a static master of two equal NAND2 gates (one takes RST_N, the other is tied high), a slave written
+on both nodes at once through matched transmission gates, and a cross-coupled stage that releases a captured 1 and
+a captured 0 together. A dummy gate load on the Z line evens the three outputs. The one-stage NOR and inverter gate
+drive follows as before.
+
+The references reach the macro through at most 20 Ohm each, and `refdecap` puts 20 pF of cmim on each of VREFP,
+VREFN and VCM (Rs C = 0.4 ns). The benches feed them through 20 Ohm. The element draws 14.3 uA from VREFP and into
+VREFN at d = +/-1 and under 2 nA at zero, so the static load depends only on |d|. Through 20 Ohm that is 0.29 mV,
+which scales the +1 and -1 levels alike, a gain error and no distortion, and it settles within the period. The dummy
+pair was therefore not added: with it the static reference current would double for a change of about 37 ppm in
+the nonlinear transition charge.
+
+| dac_tri bench, schematic | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transition delays zp, pz, zn, nz, pn, np (ps) | 495.7, 487.3, 495.6, 487.3, 495.3, 495.3 | 716.4, 722.3, 714.7, 722.4, 711.5, 711.5 | 378.4, 371.6, 378.4, 371.6, 382.6, 382.6 |
+| spread of the delays (row dac_tau_spread, at most 20 ps) | 8.5 ps | 10.9 ps | 11.0 ps |
+| shift with controls 300 ps apart, either order (row dac_skew, at most 20 ps) | 0.49 ps | 0.47 ps | 0.21 ps |
+| nonlinear transition charge | 217 ppm | 269 ppm | 270 ppm |
+| path resistance per side | 17.49 kOhm | 19.15 kOhm | 15.92 kOhm |
+| switch on-resistance | 262 Ohm | 354 Ohm | 228 Ohm |
+
+The delay is taken from the CLK pin's falling edge to the equivalent ideal current step. Each figure comes from
+`signoff sim signoff/dqdsm.toml dac_tri --corner CORNER` on the schematic. With 1 Ohm references and no decoupling
+the nonlinear charge read 180, 305 and 232 ppm, so the 20 Ohm source moves it by tens of ppm either way.
 
 ## Parasitics in the schematics
 
@@ -79,6 +152,21 @@ Each item names what failed, why, and what changed.
   on the VCM driver gave a spread of 12 to 15 ps at every corner (dac_tri bench).
 - The first transition charges (about 22,000 ppm) counted the 550 ps of old state at the start of each window. That
   lead is now subtracted in the bench.
+- With the flip-flops added, rising outputs led falling ones by 33 to 51 ps, because the slave's falling node is
+  written through NMOS on the inverted clock, one inverter before the rising node gets its PMOS. A cross-coupled
+  stage between the slave and the output now releases both together, for about 120 ps of delay at ss_cold.
+- An internal node `qb` merged with the flip-flop's port `QB`, because SPICE names are case-insensitive. The nodes
+  were renamed.
+- The bar in twelve units read 17.23 kOhm at tt rather than 17.16 kOhm, from about 35 Ohm of head per unit. The
+  VREFN and VREFP switches were widened to 7 and 16 um for a 17.49 kOhm path.
+- The twelve-unit bar carries about 33 fF against 9 fF for the old single bar, so steps to zero trailed the others by
+  about 30 ps at ss_cold, where the VCM switch is weak. The VCM switches went to 10 and 18 um with a stronger zb
+  inverter, and the spread now trades ss_cold against ff_hot at about 11 ps each.
+- The dac_tri bench's operating point failed at tt on the latches and then on the bar nodes, which carry no current
+  in the zero state. The bench seeds the reset state and the bar nodes with `.nodeset`.
+- ngspice keeps six digits of a time passed to meas, which shifted windows after 1 us by 5 ps, and `meas integ`
+  lost about 5 ps of delay at coarse time steps. The bench integrates the current into a 1 pF capacitor through
+  current-controlled sources and measures the clock edge once, early in the run.
 
 ### Whole modulator
 
