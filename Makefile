@@ -54,15 +54,19 @@ spectrum: cosim
 # CROSSED CORNERS, OUTSIDE CI
 # Each block's shortest bench at the corners past the locked three. Benches run in parallel
 # under -j, corners one after another, so no two runs share a folder.
+# A missed row or a failed run is written to the log and the sweep goes on, so every corner
+# is recorded, and the target fails at the end if any run did.
 CROSSED_BENCHES := ota1_loop ota2_loop dac_tri flash startup
 CROSSED_CORNERS := sf fs ss_hot_low ff_cold_high ss_fast_rc ff_slow_rc
 
 crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
+	@! grep -h "^== .* failed" $^
 
 build/crossed/%.log: $(COSIM)
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do \
-		echo "== $* $$corner"; $(SIGNOFF) sim corners/crossed.toml $* --corner $$corner; \
+		echo "== $* $$corner"; $(SIGNOFF) sim corners/crossed.toml $* --corner $$corner \
+			|| echo "== $* $$corner failed (exit $$?)"; \
 	done > $@.part 2>&1
 	mv $@.part $@
 

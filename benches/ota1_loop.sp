@@ -13,7 +13,8 @@ ibias 0 ibias 10u
 xbias ibias ib1 ib2 vdda 0 bias
 
 * INPUT AT VCM THROUGH 50 OHM PER SIDE
-rinp vcm inp 50
+vgain gain_src vcm dc 0 ac 0
+rinp gain_src inp 50
 rinn vcm inn 50
 
 * STATIC DAC CONTROLS, OUTER HELD AT ZERO BY ITS RESET, CORRECTIONS AT ZERO, INNER AT +1
@@ -59,13 +60,35 @@ cwyn yn 0 40f ; estimated wire load, integ2 to the comparators
 set units=degrees
 let fail = 0
 
+* INPUT OFFSET
+* The differential summing-node voltage at the operating point is the offset of OTA1 as
+* loaded, positive when SUMP sits above SUMN. The resonator holds integ2 at about 150 times
+* that voltage, so the value counts only while every integrator output is off its rails.
+let vos = 1e6
+op
+let vos = 1000*(v(xi1.sump) - v(xi1.sumn))
+if vos gt 1e5
+  echo "ERROR: no operating point for the offset"
+  let fail = 1
+else
+  let outs = vector(4)
+  let outs[0] = v(x1p)
+  let outs[1] = v(x1n)
+  let outs[2] = v(yp)
+  let outs[3] = v(yn)
+  let headroom = 0.2
+  if minimum(outs) lt headroom or maximum(outs) gt v(vdda) - headroom
+    echo "ERROR: an integrator output is at its rail, so the summing node holds no offset"
+    let fail = 1
+  end
+end
+
 * DIFFERENTIAL
 alter vzp acmag=1
 alter vzn acmag=1
 alter vzn acphase=180
 ac dec 20 1 10g
 let tv = -(v(x1p)-v(x1n))/(v(fbp)-v(fbn))
-let aota = (v(x1p)-v(x1n))/(v(xi1.sump)-v(xi1.sumn))
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=1
@@ -80,15 +103,6 @@ let ugf = -1
 let phu = 1000
 meas ac ugf when tdb=0 fall=last > /dev/null
 meas ac phu find tph when tdb=0 fall=last > /dev/null
-* The resonator closes a DC loop around both integrators near 289 kHz, so the OTA gain is
-* read at 10 kHz, well below the OTA's own pole.
-let gain = -1000
-let adb = db(ac1.aota)
-meas ac gain find adb at=10k > /dev/null
-if gain lt -999
-  echo "ERROR: no OTA gain at 10 kHz"
-  let fail = 1
-end
 if ugf lt 0
   echo "ERROR: no unity-gain crossing of the differential loop"
   let fail = 1
@@ -144,10 +158,26 @@ let cmugf_mhz = cmugf/1e6
 let cmdc = -1000
 meas ac cmdc find tcdb at=10 > /dev/null
 
+* OTA GAIN
+* Both loops closed and a signal at INP, so the ratio of output to summing node is the
+* OTA's own gain, read at 10 kHz, below its first pole.
+alter izp acmag=0
+alter izn acmag=0
+alter vgain acmag=1
+ac lin 1 10k 10k
+let gain = -1000
+let gain = db((v(x1p)-v(x1n))/(v(xi1.sump)-v(xi1.sumn)))
+if gain lt -999
+  echo "ERROR: no OTA gain at 10 kHz"
+  let fail = 1
+end
+setplot ac4
+
 if fail eq 0
+  echo "ota1_vos_mv = $&vos"
   echo "pm_deg = $&ac2.pm"
   echo "ugf_mhz = $&ac2.ugf_mhz"
-  echo "gain_db = $&ac2.gain"
+  echo "gain_db = $&ac5.gain"
   echo "cm_pm_deg = $&cmpm"
   echo "cm_ugf_mhz = $&cmugf_mhz"
   echo "cm_gain_db = $&cmdc"

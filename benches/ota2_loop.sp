@@ -13,7 +13,8 @@ ibias 0 ibias 10u
 xbias ibias ib1 ib2 vdda 0 bias
 
 * INPUT AT VCM THROUGH 50 OHM PER SIDE
-rinp vcm inp 50
+vgain gain_src vcm dc 0 ac 0
+rinp gain_src inp 50
 rinn vcm inn 50
 
 * STATIC DAC CONTROLS, OUTER HELD AT ZERO BY ITS RESET, CORRECTIONS AT ZERO, INNER AT +1
@@ -59,7 +60,6 @@ alter vzn acmag=1
 alter vzn acphase=180
 ac dec 20 1 10g
 let tv = -(v(yp)-v(yn))/(v(fbp)-v(fbn))
-let aota = (v(yp)-v(yn))/(v(xi2.sump)-v(xi2.sumn))
 alter vzp acmag=0
 alter vzn acmag=0
 alter izp acmag=1
@@ -74,15 +74,6 @@ let ugf = -1
 let phu = 1000
 meas ac ugf when tdb=0 fall=last > /dev/null
 meas ac phu find tph when tdb=0 fall=last > /dev/null
-* The resonator closes a DC loop around both integrators near 289 kHz, so the OTA gain is
-* read at 10 kHz, well below the OTA's own pole.
-let gain = -1000
-let adb = db(ac1.aota)
-meas ac gain find adb at=10k > /dev/null
-if gain lt -999
-  echo "ERROR: no OTA gain at 10 kHz"
-  let fail = 1
-end
 if ugf lt 0
   echo "ERROR: no unity-gain crossing of the differential loop"
   let fail = 1
@@ -138,10 +129,25 @@ let cmugf_mhz = cmugf/1e6
 let cmdc = -1000
 meas ac cmdc find tcdb at=10 > /dev/null
 
+* OTA GAIN
+* Both loops closed and a signal at INP, so the ratio of output to summing node is the
+* OTA's own gain, read at 10 kHz, below its first pole.
+alter izp acmag=0
+alter izn acmag=0
+alter vgain acmag=1
+ac lin 1 10k 10k
+let gain = -1000
+let gain = db((v(yp)-v(yn))/(v(xi2.sump)-v(xi2.sumn)))
+if gain lt -999
+  echo "ERROR: no OTA gain at 10 kHz"
+  let fail = 1
+end
+setplot ac4
+
 if fail eq 0
   echo "pm_deg = $&ac2.pm"
   echo "ugf_mhz = $&ac2.ugf_mhz"
-  echo "gain_db = $&ac2.gain"
+  echo "gain_db = $&ac5.gain"
   echo "cm_pm_deg = $&cmpm"
   echo "cm_ugf_mhz = $&cmugf_mhz"
   echo "cm_gain_db = $&cmdc"

@@ -1,7 +1,7 @@
 .subckt integ2 INP INN OUTP OUTN FBP FBN T6 T5 T4 T3 T2 T1 T0 CP3 CP2 CP1 CP0 CZ3 CZ2 CZ1 CZ0 CN3 CN2 CN1 CN0 VREFP VREFN VCM IBIAS VDDA VSSA
 
 * OTA2
-xota SUMP SUMN OUTP OUTN FBP FBN VCM IBIAS VDDA VSSA ota wpair=16u lpair=1u
+xota SUMP SUMN OUTP OUTN FBP FBN VCM IBIAS VDDA VSSA ota wpair=16u lpair=1u lnull=7.5u wmiller=21.6u
 
 * COUPLING RESISTORS
 xr12p INP SUMP VSSA rppd w=1u l=49.97u b=0 ; 12.91k, R12 C2 = Ts / 0.605

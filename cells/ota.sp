@@ -1,6 +1,8 @@
-.subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM IBIAS VDDA VSSA params: wpair=48u lpair=3u
+.subckt ota INP INN OUTP OUTN SENSEP SENSEN VCM IBIAS VDDA VSSA params: wpair=48u lpair=3u lnull=4u wmiller=24.15u
 * OTA1 keeps the 144 um2 pair for offset. OTA2 takes a small pair, because its
 * input capacitance with Rz would put a pole near the crossover.
+* OTA2 keeps the first compensation (lnull=7.5u, wmiller=21.6u), which leaves it
+* more than 15 dB of gain margin.
 
 * BIAS
 xmb0 IBIAS IBIAS VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 ; unit finger, 10 uA
@@ -33,10 +35,14 @@ xm13 OUTP IBIAS VSSA VSSA sg13_lv_nmos w=60u l=1u ng=30 ; 300 uA
 xm14 OUTN IBIAS VSSA VSSA sg13_lv_nmos w=60u l=1u ng=30 ; 300 uA
 
 * COMPENSATION
-xrcp OUTP MCP VSSA rppd w=1u l=7.5u b=0 ; 2k nulling resistor, LHP zero
-xrcn OUTN MCN VSSA rppd w=1u l=7.5u b=0 ; 2k nulling resistor, LHP zero
-xccp MCP X1N cap_cmim w=21.6u l=21.6u ; 0.7 pF Miller
-xccn MCN X1P cap_cmim w=21.6u l=21.6u ; 0.7 pF Miller
+* Past the zero the loop gain of OTA1 flattens at gm1 (Rc - 1/gm2) times the feedback
+* factor. With 2k that level reached 0 dB when cold, so the loop gain hung near unity up
+* to 400 MHz (5 deg at ff, 1.32 V, -20 C, slow passives). The zero now sits above the
+* crossover, and the larger Miller capacitor restores the margins.
+xrcp OUTP MCP VSSA rppd w=1u l={lnull} b=0 ; 1.1k for OTA1, flat loop gain 6 dB under unity at the worst corner
+xrcn OUTN MCN VSSA rppd w=1u l={lnull} b=0 ; as xrcp
+xccp MCP X1N cap_cmim w={wmiller} l={wmiller} ; 0.88 pF for OTA1, holds the common-mode margin at ff_hot
+xccn MCN X1P cap_cmim w={wmiller} l={wmiller} ; as xccp
 
 * CMFB
 xrsp SENSEP CMS VSSA rppd w=0.5u l=190u b=0 ; 100k sense

@@ -133,6 +133,16 @@ Each item names what failed, why, and what changed.
   60.4 dB.
 - OTA1's 144 um2 input pair used in OTA2 put a pole near crossover with Rz (48.7 degrees at ff_hot, -20 C). OTA2 takes
   a 16/1 um pair through the `wpair` and `lpair` parameters. Its offset is divided by the gain of integ1.
+- The crossed corners gave OTA1 5.5 degrees at ff_slow_rc, -20 C (ff, 1.32 V, slow passives), with the crossing at
+  369 MHz. Past the zero of the nulling resistor, the loop gain of a Miller OTA levels off at gm1 (Rc - 1/gm2) times
+  the feedback factor. With 2 kOhm that level sat within about 1 dB of unity from 100 to 400 MHz at every cold corner,
+  so the locked corners had only 2.5 to 2.8 dB of gain margin at -20 C, and the slow passives lifted it over unity.
+  OTA1 now has a 1.1 kOhm nulling resistor and a 0.88 pF Miller capacitor (`lnull` and `wmiller` of the ota cell),
+  which put the zero above the crossover. Read from the loop-gain curves of ota1_loop, the gain margin is at least
+  6.1 dB and the phase margin at least 70 degrees at the locked and crossed corners. The larger capacitor keeps the
+  common-mode margin at ff_hot, 85 C at 48.8 degrees, where a smaller nulling resistor alone gave 44. The unity-gain
+  frequency falls to 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C. OTA2 keeps 2 kOhm and 0.7 pF, with more than
+  15 dB of gain margin.
 
 ### Flash
 
@@ -200,15 +210,43 @@ clock cycle under that load.
 | halfscale | 2 x 300 | 3 | 40 to 42 min | 90 |
 | offset | 104 | 16 | 8.0 to 8.4 min | 20 |
 | startup | 80 | 3 | 3.4 to 3.8 min | 10 |
-| ota1_loop, ota2_loop | AC only | 6 each | 11 s | 1 |
+| ota1_loop, ota2_loop | AC only | 6 each | 11 s | 2 and 1 |
 
 The whole `signoff run` took 49 minutes, with the sine run as the long pole. That is over the 30 minutes that CI
 aims at. A two-core machine would need about three times as long.
 
+## Crossed corners
+
+`make crossed` runs the shortest bench of each block once at each corner of `corners/crossed.toml`, and the logs go
+to `build/crossed/`. The OTA benches run at -20 C and 85 C whatever the corner says, so ss_hot_low and ff_cold_high
+repeat ss_cold and ff_hot for them. The table gives the worst value of each figure over both temperatures, with the
+OTA1 compensation above. Before that change, OTA1 read 5.5 degrees at ff_slow_rc and every other figure was within
+its limit. The start-up figures at the crossed corners did not move with the change, and at ff_hot start-up settled
+one clock earlier (1254 to 1223 ns).
+
+| Corner | OTA1 PM | OTA1 CM PM | OTA2 PM | OTA2 CM PM | DAC spread, skew | Flash resolve, threshold error | Start-up |
+|---|---|---|---|---|---|---|---|
+| sf | 75.3 deg | 54.6 deg | 85.9 deg | 68.2 deg | 7.8 ps, 0.3 ps | 1.85 ns, 3.5 mV | 1129 ns |
+| fs | 75.0 deg | 53.3 deg | 85.8 deg | 68.1 deg | 10.2 ps, 0.6 ps | 1.74 ns, 2.5 mV | 1129 ns |
+| ss_hot_low | 78.4 deg | 58.4 deg | 88.6 deg | 70.9 deg | 12.4 ps, 0.7 ps | 2.95 ns, 2.5 mV | 1004 ns |
+| ff_cold_high | 70.5 deg | 48.8 deg | 82.4 deg | 64.4 deg | 9.2 ps, 0.2 ps | 1.18 ns, 5.5 mV | 1254 ns |
+| ss_fast_rc | 71.0 deg | 51.7 deg | 82.8 deg | 63.6 deg | 10.6 ps, 0.5 ps | 2.34 ns, 1.5 mV | 1129 ns |
+| ff_slow_rc | 78.3 deg | 56.8 deg | 88.7 deg | 73.5 deg | 11.0 ps, 0.2 ps | 1.67 ns, 2.5 mV | 1129 ns |
+
+Every flash run had no unstable and no wrong decision. The limits are 55 and 45 degrees, 20 ps, 5 ns and 2000 ns.
+
 ## Open points
 
-- OTA1's unity-gain frequency in its integrator is 63 to 85 MHz at 85 C against the 100 MHz budget, because its
-  weak-inversion input pair loses gm when hot (ota1_loop). The rows hold, and the model will show what it costs.
+- OTA1's unity-gain frequency in its integrator is 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C against the
+  100 MHz budget (ota1_loop), since the compensation now keeps 6 dB of gain margin. The rows hold, and the model will
+  show what it costs.
+- OTA1's own offset, printed by ota1_loop as `ota1_vos_mv` (the differential summing-node voltage at the operating
+  point, positive with SUMP above SUMN), has a sigma of 0.88 mV over 16 samples at tt, against 0.6 mV in the budget.
+  Through the noise gain of 2.16 (1 + 20/17.5 + 20/1365) that is 1.89 mV at the input, close to the 2 mV limit of
+  the whole modulator on its own.
+- The `gain_db` figure of ota1_loop and ota2_loop (23 to 46 dB) is not the OTA's gain. At 10 kHz the voltage
+  injected at FB drives current through the 100 kOhm CMFB sense resistors into the output, and the resonator loop
+  holds the output, so the ratio of output to summing node reads the output stage's load current instead.
 - The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
   the supply during the ramp (startup bench).
 - The flash comparators have about 10 mV of offset sigma by a small hand check of two mismatch draws. Their
