@@ -47,8 +47,8 @@ xccn MCN X1P cap_cmim w={wmiller} l={wmiller} ; as xccp
 * CMFB
 xrsp SENSEP CMS VSSA rppd w=0.5u l=190u b=0 ; 100k sense
 xrsn SENSEN CMS VSSA rppd w=0.5u l=190u b=0 ; 100k sense
-xcsp SENSEP CMS cap_cmim w=8u l=8u ; 96 fF, feeds the sense node forward past 100k
-xcsn SENSEN CMS cap_cmim w=8u l=8u ; as xcsp
+xcsp SENSEP CMS cap_cmim w=12u l=12u ; 216 fF, feeds the sense node forward past 100k, zero near 7 MHz
+xcsn SENSEN CMS cap_cmim w=12u l=12u ; as xcsp
 xmc0 CTAIL IBIAS VSSA VSSA sg13_lv_nmos w=4u l=1u ng=2 ; 20 uA
 xmc1 CD1 CMS CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2 ; CMFB pair, 10 uA each
 xmc2 CD2 VCM CTAIL VSSA sg13_lv_nmos w=8u l=1u ng=2 ; as xmc1
