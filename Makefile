@@ -71,9 +71,10 @@ build/crossed/%.log: $(COSIM)
 	mv $@.part $@
 
 # SIMULATOR SETTINGS, OUTSIDE CI
-# Full-length records under gear and trapezoidal integration at every corner a bench runs at.
+# Full-length records under the strict setting (gear) and a faster one (trapezoidal with
+# xtrtol 3) at every corner a bench runs at, on the schematic.
 # Each run has its own folder, so make -j can run them side by side.
-SETTINGS_RUNS := $(foreach m,gear trap,$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
+SETTINGS_RUNS := $(foreach m,gear fast,$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))
 
 settings: $(SETTINGS_RUNS:%=build/settings/%.log)
@@ -84,7 +85,7 @@ build/settings/decks.stamp: scripts/settings_decks.py benches/sine.sp benches/of
 	$(PYTHON) scripts/settings_decks.py && touch $@
 
 build/settings/%.log: build/settings/decks.stamp $(COSIM)
-	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --schematic \
 		$(if $(findstring offset_,$*),--samples 4) --out build/settings/run.$* > $@.part 2>&1
 	mv $@.part $@
 

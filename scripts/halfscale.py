@@ -17,7 +17,7 @@ HALF_SCALE_V = 0.25
 STOP = "8.66u"          # past the 276th rising edge and its CODE sample
 
 
-def deck_text(vin_dc, options=""):
+def deck_text(vin_dc, options="", control=""):
     fixture = (ROOT / "benches" / "modulator.inc").read_text().replace("$ROOT", str(ROOT))
     lines = [
         f"Modulator at {vin_dc:+.3f} V differential DC",
@@ -34,6 +34,7 @@ def deck_text(vin_dc, options=""):
         (ROOT / "benches" / "initial.inc").read_text(),
         ".save v(code2) v(code1) v(code0)",
         ".control",
+        *([control] if control else []),
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 0.2n {STOP} 0 1n",
@@ -44,10 +45,10 @@ def deck_text(vin_dc, options=""):
     return "\n".join(lines) + "\n"
 
 
-def start(folder, name, vin_dc, options=""):
+def start(folder, name, vin_dc, options="", control=""):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "deck.sp").write_text(deck_text(vin_dc, options))
+    (work / "deck.sp").write_text(deck_text(vin_dc, options, control))
     log = open(work / "run.log", "w")
     return work, log, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
@@ -69,10 +70,11 @@ def error_pct(mean, ideal):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--options", default="", help="extra .options line, for comparing simulator settings")
+    parser.add_argument("--control", default="", help="extra first line of the .control block, for the same")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # both polarities at once, each one ngspice thread in its own folder
-    runs = {vin_dc: start(folder, name, vin_dc, args.options)
+    runs = {vin_dc: start(folder, name, vin_dc, args.options, args.control)
             for name, vin_dc in (("pos", HALF_SCALE_V), ("neg", -HALF_SCALE_V))}
     for _, _, process in runs.values():
         process.wait()

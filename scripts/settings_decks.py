@@ -5,28 +5,34 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSETS_UV = (0, 10, 20)          # input offsets that move the sine record's trajectory
-METHODS = ("gear", "trap")
+# name: (integration method, control lines)
+SETTINGS = {"gear": ("gear", []), "trap": ("trap", []), "fast": ("trap", ["set xtrtol=3"])}
 
 
-def variant(text, method, vin_dc=None):
+def variant(text, setting, vin_dc=None):
+    method, control = SETTINGS[setting]
     title, rest = text.split("\n", 1)
     if vin_dc is not None:
         if ".param vin_dc=0 " not in rest:
             raise ValueError("deck has no '.param vin_dc=0' to move")
         rest = rest.replace(".param vin_dc=0 ", f".param vin_dc={vin_dc:.1e} ", 1)
-    return f"{title} ({method})\n.options method={method}\n{rest}"
+    if control:
+        if "\n.control\n" not in rest:
+            raise ValueError("deck has no .control block")
+        rest = rest.replace("\n.control\n", "\n.control\n" + "\n".join(control) + "\n", 1)
+    return f"{title} ({setting})\n.options method={method}\n{rest}"
 
 
 def main():
     folder = ROOT / "build" / "settings"
     folder.mkdir(parents=True, exist_ok=True)
     sine = (ROOT / "benches" / "sine.sp").read_text()
-    for method in METHODS:
+    for setting in SETTINGS:
         for offset in OFFSETS_UV:
-            (folder / f"sine_{method}_{offset}.sp").write_text(variant(sine, method, offset * 1e-6))
+            (folder / f"sine_{setting}_{offset}.sp").write_text(variant(sine, setting, offset * 1e-6))
         for name in ("offset", "startup"):
             text = (ROOT / "benches" / f"{name}.sp").read_text()
-            (folder / f"{name}_{method}.sp").write_text(variant(text, method))
+            (folder / f"{name}_{setting}.sp").write_text(variant(text, setting))
     print(f"wrote {len(list(folder.glob('*.sp')))} decks in {folder}", file=sys.stderr)
 
 
