@@ -73,13 +73,9 @@ def main():
     parser.add_argument("--control", default="", help="extra first line of the .control block, for the same")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # both polarities at once, each one ngspice thread in its own folder
-    runs = {vin_dc: start(folder, name, vin_dc, args.options, args.control)
-            for name, vin_dc in (("pos", HALF_SCALE_V), ("neg", -HALF_SCALE_V))}
-    for _, _, process in runs.values():
-        process.wait()
-    positive = finish(*runs[HALF_SCALE_V], HALF_SCALE_V)
-    negative = finish(*runs[-HALF_SCALE_V], -HALF_SCALE_V)
+    # one polarity after the other, so the bench holds one core as signoff counts it
+    positive = finish(*start(folder, "pos", HALF_SCALE_V, args.options, args.control), HALF_SCALE_V)
+    negative = finish(*start(folder, "neg", -HALF_SCALE_V, args.options, args.control), -HALF_SCALE_V)
     print(f"error_pos_pct = {error_pct(positive, 0.5):.4f}")
     print(f"error_neg_pct = {error_pct(negative, -0.5):.4f}")
 

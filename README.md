@@ -6,18 +6,22 @@ IHP SG13G2 for the receive baseband of a low-power radio. It converts a 500 kHz 
 error-feedback requantizer reduces the same code to three levels for the outer DAC. The outer DAC, which sets
 linearity, is therefore tri-level and needs no calibration. The requantization error is cancelled at the second
 integrator by a correction DAC with a half-unit step, driven from the exact accumulated error of the requantizer.
+A resonator from the second integrator's output back to the first integrator's input puts the NTF zeros at 289 kHz.
 
 ```
- INP/INN -Rin-+-> [ integ1: OTA1, C1 ] -R12-+-> [ integ2: OTA2, C2 + Rz ] --> [ flash: 7 StrongARM + ladder ] --> THERM[6:0]
-              |                             |                                                                      |
-       dac_tri (tri-level, 8 u)      dac_inner (7 x 1 u) + correction (tri-level, 1, 2, 4, 8 half units)     [ dq_requant ]
-              ^                             ^                                                                      |
-              +---- OUT_P/Z/N --------------+---- INNER_T[6:0], CORR_P/Z/N[3:0] <---- registered on the falling edge +--> CODE[2:0]
+ INP/INN -Rin-+-> [ integ1: OTA1, C1 ] -R12-+-> [ integ2: OTA2, C2 + Rz ] --+--> [ flash: 7 StrongARM + ladder ] --> THERM[6:0]
+              |        ^                    |                             |                                        |
+              |        +---- resonator -----|-----------------------------+                                  [ dq_requant ]
+       dac_tri (tri-level, 8 u,             dac_inner (7 x 1 u) + correction (tri-level, 1, 2, 4, 8 half units)        |
+       retimed on the falling edge)         ^                                                                          |
+              ^                             +---- INNER_T[6:0], CORR_P/Z/N[3:0], registered on the falling edge <------+--> CODE[2:0]
+              +---- OUT_P/Z/N, combinational from THERM and the state, registered in dac_tri <-------------------------+
 ```
 
 Every analog block is a hand-written transistor circuit with sg13_lv devices, rppd resistors and cmim capacitors
 (`cells/`). The requantizer is synthesisable SystemVerilog (`rtl/dq_requant.sv`) and runs inside ngspice through
-d_cosim and Verilator.
+d_cosim and Verilator. The first integrator with its tri-level DAC (integ1) is drawn by a KLayout script
+(`layout/integ1.py`) and signed off extracted.
 
 ## Results
 
@@ -55,36 +59,48 @@ The output spectrum of the sine run is in `doc/spectrum_tt.png`, written by `scr
 |---|---|---|
 | VDDA, VSSA | supply | 1.2 V analog supply (1.08 to 1.32 V) |
 | INP, INN | in | input, 1.0 V peak-to-peak differential full scale, common mode 0.6 V |
-| VREFP, VREFN, VCM | in | references from the bench, 0.85 V, 0.35 V and 0.60 V |
+| VREFP, VREFN, VCM | in | references, 0.85 V, 0.35 V and 0.60 V, each from a source of at most 20 Ohm; the macro decouples each with 20 pF on chip |
 | IBIAS | in | 10 uA bias current from the bench |
 | CLK | in | 32 MHz clock, the flash samples on the rising edge |
+| RST_N | in | active-low reset, asserted at power-up; holds the outer DAC at zero |
 | THERM[6:0] | out | flash thermometer code, held by the SR latches |
 | INNER_T[6:0] | in | retimed thermometer code for the inner DAC |
-| OUT_P, OUT_Z, OUT_N | in | one-hot control of the outer tri-level element |
+| OUT_P, OUT_Z, OUT_N | in | one-hot outer decision, registered inside the macro on the falling edge of CLK |
 | CORR_P/Z/N[3:0] | in | one-hot control of the correction elements, weights 1, 2, 4, 8 half units |
 
-The requantizer `dq_requant` takes CLK, an active-low reset and THERM[6:0], and registers INNER_T, the one-hot DAC
-controls and CODE[2:0] on the falling edge of CLK. CODE counts the ones in THERM, so the flash code is
-v = 2 CODE - 7 and code +7 stands for +0.5 V differential.
+The requantizer `dq_requant` takes CLK, an active-low reset and THERM[6:0]. It registers its state on the rising
+edge of CLK, while THERM still holds the last code, and presents the outer decision on OUT_P, OUT_Z and OUT_N
+combinationally, so it settles early in the high phase and holds until the next rising edge. It registers
+INNER_T, the correction controls and CODE[2:0] on the falling edge. OUT_Z is forced high while reset is asserted.
+CODE counts the ones in THERM, so the flash code is v = 2 CODE - 7 and code +7 stands for +0.5 V differential. The
+static current of the outer element depends only on abs(d) (14.3 uA per side at d = +/-1 and none at zero), so a
+20 Ohm source scales both levels alike.
 
 ## Use
 
 The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45 with the IHP SG13G2 PDK
-under `$PDK_ROOT`, Verilator and Icarus Verilog, and Python 3 with NumPy, pytest and matplotlib. `signoff run`
-judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `make test` prints.
+under `$PDK_ROOT`, KLayout, Verilator and Icarus Verilog, and Python 3 with NumPy, pytest and matplotlib. `signoff
+run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `make test`
+prints.
 
-Run the modulator at typical and write its output spectrum to `doc/spectrum_tt.png` (about 50 minutes on one core):
-
-    make spectrum
-
-Run the tests (the measurement tests, the requantizer self-check and `signoff run signoff/dqdsm.toml`, then the
-pending list):
+Run the tests (the measurement tests, the requantizer self-check, `signoff run signoff/integ1.toml` and `signoff
+run signoff/dqdsm.toml`, then the pending list):
 
     make test
 
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws integ1 into `build/layout/integ1.gds` |
+| `make layout-plot` | writes `doc/integ1_layout.png` from that GDS |
+| `make spectrum` | runs the sine bench at tt and writes `doc/spectrum_tt.png` |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
+| `make settings` | compares simulator settings on full-length records (`corners/settings.toml`), outside CI |
+
 `scripts/loop_coefficients.py` prints every resistor and capacitor value of the loop from its coefficients, and
-`scripts/loop_check.py` runs a behavioral check of the loop with the bit-true requantizer.
+`scripts/loop_check.py` runs a behavioral check of the loop with the bit-true requantizer over the RC range.
 
 ## Layout of the repository
 
@@ -92,9 +108,11 @@ pending list):
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `benches/` | ngspice testbenches |
+| `layout/` | layout script of integ1 and its plot |
 | `rtl/` | requantizer and its d_cosim wrapper |
 | `scripts/` | loop derivation, measurement code, plots |
 | `model/` | Python reference of the requantizer |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | measurement tests, requantizer self-check, `cases/` and `fixtures/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `corners/` | configurations for the runs outside CI (crossed corners, simulator settings) |
+| `tests/` | measurement tests, requantizer self-check, planted faults, `cases/` and `fixtures/` |
 | `doc/` | design review, design notes, plots |

@@ -109,8 +109,51 @@ the nonlinear charge read 180, 305 and 232 ppm, so the 20 Ohm source moves it by
 ## Parasitics in the schematics
 
 Junction areas and perimeters are left to the IHP MOS subcircuits, which compute them from w, l and ng when as and
-ad are 0. Wire loads are plain capacitors, each marked as an estimated wire load, on the summing nodes, the
-integrator outputs, the flash inputs and the clock lines.
+ad are 0. Wire loads outside integ1 are plain capacitors, each marked as an estimated wire load, on the integ2
+summing nodes and outputs, the flash inputs and the clock lines. integ1 carries none, because every bench that
+holds it simulates its extracted netlist.
+
+## Layout of integ1
+
+`layout/integ1.py` draws integ1 from the kit's PCells in `klayout -zz`, and `make layout` writes
+`build/layout/integ1.gds`. The cell is 244.4 um by 244.1 um, and everything is mirrored about one vertical axis.
+From the bottom up it holds the resistor array, the tri-level element's switches and drivers, its three flip-flops,
+OTA1, and at the top C1 with the CMFB and Miller capacitors between its plates. The resonator bars run down both
+edges.
+
+- The input resistors and the element's bars form one array of 52 identical rppd units (2 um by 10.84 um) in two
+  rows of 26, with a dummy at each end of each row. The upper row is the point mirror of the lower one, so the
+  centroids of INP (A), INN (B), the SUMP bar (C) and the SUMN bar (D) all fall on the array centre.
+
+  ```
+  row 1: d B A D C B A D C ... B A D C B A d
+  row 0: d A B C D A B C D ... A B C D A B d
+  ```
+
+- OTA1's input pair is four units a device (two fingers of 6 um by 3 um each) in two cross-coupled rows with
+  dummies at both ends.
+
+  ```
+  row 1: d B A B A d
+  row 0: d A B A B d      A = xm1 (gate SUMP), B = xm2 (gate SUMN)
+  ```
+
+- C1 is a symmetric pair, and the flip-flops of P and N are mirror images with the Z flip-flop on the axis.
+- The resonator bars are drawn bent (b = 2, legs of 110.78 um), whose model length equals the straight 333.8 um
+  bar, and the CMFB sense resistors likewise.
+
+Layout failures met on the way, each with its fix:
+
+- LU.b: the upper pair row sat more than 20 um from a substrate tap. A ptap strip was added above the pair.
+- pSD.b, EXTB.b and EXTB.c: the Miller resistor's implant sat 0.21 um from the bias resistor's, and was moved.
+- Sal.b: resonator bars at a 2.66 um pitch left 0.40 um of SalBlock space. The pitch is now 2.75 um.
+- M1.d and M4.d: single-finger gate bars and one via stack were under the area rule. Bars are 0.42 um wide and
+  tracks span every via.
+- The kit's PCell draws narrow devices (0.15 to 0.5 um) with poly ends only 0.105 um past the active and stripes
+  too short for the Metal1 area rule. The script keeps gate bars 0.22 um off the active and enlarges the pads.
+- LVS found SUMP shorted to the CMFB sense node, from a reversed mirror sign that put a CMFB capacitor plate on the
+  SUMP riser, and shorts between flip-flop nets from track extensions added after packing. Both were fixed in the
+  placement code.
 
 ## Design failures
 
@@ -184,8 +227,21 @@ Each item names what failed, why, and what changed.
   the comparators' kickback at every rising edge. The bench now reads each node just before the rising edge, as the
   flash does.
 - At power-up the operating point leaves both integrators at their rails (integ1 at 38 u, integ2 at 46 u), since
-  nothing sets their DC state. The loop recovers within about 25 cycles at tt, so every bench allows at least 40
-  cycles before it measures.
+  nothing sets their DC state, and the loop takes about 25 cycles at tt to recover. Every bench that is not about
+  start-up now starts both integrator outputs at VCM with `.ic` (`benches/initial.inc`) and allows 20 cycles (10 in
+  the offset bench) before it measures. The startup bench follows the recovery itself: settle_ns is the latest time
+  at which the bias, either common mode, or either integrator's differential output (read just before each rising
+  edge) is outside its band. The bands of the differential outputs are 0.40 V and 0.25 V, the sine bench's peak
+  swings of 357 to 370 mV and 229 to 236 mV at tt (schematic, the six full sine runs of `make settings`) rounded up.
+- With the resonator the loop gain of each OTA bench turns by a full turn near 289 kHz, so the continuous phase at
+  the crossing read 433 degrees of margin. The margin is now taken along the curve from 2 MHz, where the loop is
+  an integrator and its phase unambiguous. The planted Miller fault reads -32 degrees on ota2_pm with this reading.
+- The OTA benches' gain_db read 23 to 46 dB after the resonator replaced the DC servo, because the voltage injected
+  at FB drove current through the CMFB sense resistors into the output. The gain is now read in a last AC run with
+  both loops closed and a signal at INP (61.8 to 70.9 dB at tt).
+- The first whole-modulator run with integ1 extracted went through gmin stepping for its operating point and then
+  ran at 32 s a cycle, half of it in factoring the matrix, and the startup bench timed out at 30 minutes. KLU cut
+  the factoring to a tenth.
 - The first sine run lost its figures because `meas` does not take an expression such as `abs(x1_diff)`, and a
   failed measure voids the run. The bench now measures the maximum and minimum of each differential output and takes
   the larger magnitude.
@@ -194,26 +250,44 @@ Each item names what failed, why, and what changed.
 
 ## Simulation cost
 
-The whole modulator has 408 MOS devices (212 NMOS, 196 PMOS), 52 rppd resistors and 20 cmim capacitors. A 100-cycle run at tt
-(a -3 dBFS sine, reltol 1e-4) took 389 s of CPU on one core while one other run shared the machine, which is 3.9 s
-per clock cycle, and it accepted about 410 timepoints per cycle. With four to six runs sharing the machine the cost
-rose to 4.5 to 5.7 s per cycle. The record lengths follow the plan (704 cycles for the sine, 2 x 300 for halfscale,
-104 for the offset and 80 for start-up), so a whole `signoff run` takes about an hour on 8 cores.
+The whole modulator now has 518 MOS devices on the schematic (the retiming flip-flops, their clock buffer and the Z
+dummy added 110), 114 rppd resistors (the unit segments of integ1 and the resonator bars added 62) and 32 cmim
+capacitors. Magic extracts every finger of integ1 as a device of its own, so with integ1 drawn the modulator
+simulates 677 MOS and about 1,560 wiring capacitors. More than 85% of a run is spent evaluating the device models,
+so the cost of a cycle follows the device count.
 
-The table gives the wall time of each run in the `signoff run` of commit 2cd6c76, where eight runs shared the
-8 cores, and the time limit that the configuration sets at about twice that. The sine run works out at 4.1 s per
-clock cycle under that load.
+Every figure below is CPU time on one core of this machine while four to ten other runs shared it, measured with
+`rusage` in short copies of the sine bench (20 or 40 cycles at tt) or with `time` around whole runs.
 
-| Bench | Cycles a run | Runs | Wall time a run | minutes |
-|---|---|---|---|---|
-| sine | 704 | 1 | 48.7 min | 110 |
-| halfscale | 2 x 300 | 3 | 40 to 42 min | 90 |
-| offset | 104 | 16 | 8.0 to 8.4 min | 20 |
-| startup | 80 | 3 | 3.4 to 3.8 min | 10 |
-| ota1_loop, ota2_loop | AC only | 6 each | 11 s | 2 and 1 |
+| Circuit and setting | CPU a cycle | Accepted timepoints a cycle |
+|---|---|---|
+| first landing (408 MOS), gear, reltol 1e-4, Sparse | 3.9 to 4.1 s | 410 |
+| schematic before the flip-flops, same setting | 6.6 to 7.1 s | 480 |
+| schematic with the flip-flops, same setting | about 10 s (full sine runs) | |
+| extracted integ1, Sparse | 32 s | 490 |
+| extracted integ1, KLU | 12.7 s | 480 |
+| extracted integ1, KLU, gear with xtrtol 3 | 10.0 s | 340 |
+| extracted integ1, KLU, trapezoidal with xtrtol 3 | 8.2 s | 255 |
 
-The whole `signoff run` took 49 minutes, with the sine run as the long pole. That is over the 30 minutes that CI
-aims at. A two-core machine would need about three times as long.
+The first landing's figures came from a machine that was less loaded, and this one reads about 1.6 times slower on
+the same bench. Three changes cost time: the flip-flops, the unit segments, and above all the extracted integ1,
+whose 1,560 coupling capacitors made Sparse 1.3 spend half of every run factoring the matrix. KLU factors the same
+matrix in a tenth of the time and gave the same codes and power to five digits over 20 cycles, so it is taken
+everywhere. Bench initial conditions cut the settling cycles (sine 64 to 20, half scale 44 to 20, offset 40 to 10),
+and the two half-scale polarities run side by side, so the halfscale bench takes half its former wall time.
+
+We also tried merging Magic's parallel fingers into multi-finger devices, which halves integ1's device count. It
+moved OTA1's phase margin by 1.7 degrees against Magic's own netlist at tt, which we could not explain in time, so
+it was dropped.
+
+The budget of 1.8 s a cycle is missed by a factor of 4.5 with the strict setting and by 4.6 even with the faster
+one on this machine's measurements. The summed CPU of a whole signoff run comes to about 700 CPU minutes with the
+strict setting against the budget of 150, and the sine run alone to about 140 minutes. What else would close it:
+
+- a lighter flip-flop (34 MOS each now, about 20 would do with the same edge alignment),
+- a finger merge that is shown equal to Magic's netlist, which would take integ1 from 330 to about 170 devices,
+- fewer timepoints at the rising edge, where the seven comparators take about 45% of all timepoints,
+- a faster machine, since the long pole is one run on one core.
 
 ## Crossed corners
 
@@ -244,14 +318,9 @@ Every flash run had no unstable and no wrong decision. The limits are 55 and 45 
   point, positive with SUMP above SUMN), has a sigma of 0.88 mV over 16 samples at tt, against 0.6 mV in the budget.
   Through the noise gain of 2.16 (1 + 20/17.5 + 20/1365) that is 1.89 mV at the input, close to the 2 mV limit of
   the whole modulator on its own.
-- The `gain_db` figure of ota1_loop and ota2_loop (23 to 46 dB) is not the OTA's gain. At 10 kHz the voltage
-  injected at FB drives current through the 100 kOhm CMFB sense resistors into the output, and the resonator loop
-  holds the output, so the ratio of output to summing node reads the output stage's load current instead.
 - The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
   the supply during the ramp (startup bench).
 - The flash comparators have about 10 mV of offset sigma by a small hand check of two mismatch draws. Their
   thresholds are 50 mV apart and their errors are shaped by the loop.
-- The outer DAC adds 105 to 220 ps and the inner DAC 200 to 300 ps to the 0.5 Ts loop delay that Rz compensates
-  (dac_tri bench and scratch runs of dac_inner).
-- Each transition of the tri-level element draws up to 0.56 mA spikes from the references (ff_hot, scratch run with
-  1 Ohm sources), so the references need decoupling at the top level.
+- The inner and correction DACs switch about 0.75 ns after the falling edge by estimate (0.4 ns of logic delay, the
+  pin bridge and the dac_inner drivers), which the loop coefficients take. No bench measures that delay yet.
