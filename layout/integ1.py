@@ -389,6 +389,8 @@ RES_Y = RAIL3 + 3.5
 MILLER_R = RES_Y + 2.5
 C1_Y, MILLER_Y, CMFB_Y = 190.0, 166.0, RES_Y + 4.0
 SUM_X = 11.0  # distance of the summing-node risers from the axis
+MILLER_SIDE, MILLER_INNER = 24.15, 61.4  # side, and distance of the inner edge from the axis
+FEED_SIDE, FEED_INNER = 12.0, 13.5
 
 for s in (-1, 1):
     left = s < 0
@@ -502,14 +504,17 @@ via(outer_n.center().x, RAIL3 + 1.0, "m4", "m5")
 
 
 # CAPACITORS
-# C1 top plates carry the summing nodes, bottom plates the FBN and FBP ports. Between
-# them sit the CMFB sense resistors and, lower, the CMFB feedforward capacitors.
-SENSE_Y = 180.5
+# C1 top plates carry the summing nodes, bottom plates the FBN and FBP ports. The CMFB
+# sense resistors run up the gap between them. The CMFB feedforward capacitors sit under
+# C1, just outside the summing-node risers, and a Metal4 bar through the lower heads of
+# the sense resistors joins their bottom plates (CMS).
+SENSE_Y = CMFB_Y + 11.0
+FEED_X = FEED_INNER + 0.1  # CMS bar ends on the bottom plates
 for s in (-1, 1):
     left = s < 0
     cap(X0 - 59 if left else X0 + 4.5, C1_Y, 54.5)
-    cap(at(s, 83.0) - (0 if left else 21.6), MILLER_Y, 21.6)
-    cap(at(s, 8.7) - (0 if left else 8), CMFB_Y, 8)
+    cap(place_x(s, MILLER_INNER, MILLER_SIDE), MILLER_Y, MILLER_SIDE)
+    cap(place_x(s, FEED_INNER, FEED_SIDE), CMFB_Y, FEED_SIDE)
 
     # SUMMING NODE RISERS
     x = at(s, SUM_X)
@@ -523,32 +528,34 @@ for s in (-1, 1):
 
     # SENSE RESISTORS
     low, high = res(at(s, 3.4), SENSE_Y, 0.5, bent(190, 0.5, 2), b=2, flip_x=not left)
-    via(low.center().x, low.center().y, "m1", "m5")
-    line("m5", low.center().x, low.center().y, low.center().x, CMFB_Y + 8.0)
+    cms_y = low.center().y
+    via(low.center().x, cms_y, "m1", "m4")
+    via(at(s, FEED_X), cms_y, "m4", "m5")
     via(high.center().x, high.center().y, "m1", "m5")
     line("m5", high.center().x, high.center().y, at(s, 4.1), high.center().y)
 
     # FEEDFORWARD CAPACITOR TOP PLATES TO C1 BOTTOM PLATES
-    x = at(s, 6.0)
-    line("tm1", x, CMFB_Y + 7.0, x, 186.5, 1.64)
+    x = at(s, FEED_INNER + FEED_SIDE / 2)
+    line("tm1", x, SENSE_Y, x, 186.5, 1.64)
     via(x, 186.5, "m5", "tm1")
     line("m5", x, 186.5, x, C1_Y - 0.4)
     label("m5", "FBN" if left else "FBP", x, 188.0)
 
     # MILLER RESISTOR
-    low, high = res(at(s, 54.5) - (0 if left else 1), MILLER_R, 1, 7.5)
+    low, high = res(at(s, 54.5) - (0 if left else 1), MILLER_R, 1, 4)
     via(low.center().x, low.center().y, "m1", "m5")
     line("m5", low.center().x, low.center().y, at(s, 50), low.center().y)
     via(high.center().x, high.center().y, "m1", "tm1")
-    wire("tm1", [(high.center().x, high.center().y), (high.center().x, MILLER_Y + 4.0), (at(s, 63.0), MILLER_Y + 4.0)], 1.64)
-rect("m5", X0 - 0.6, CMFB_Y - 0.6, X0 + 0.6, CMFB_Y + 8.6)
+    wire("tm1", [(high.center().x, high.center().y), (high.center().x, MILLER_Y + 1.5), (at(s, 63.0), MILLER_Y + 1.5)], 1.64)
+line("m4", at(-1, FEED_X), cms_y, at(1, FEED_X), cms_y)
 
 # CMS from the CMFB pair gate
 x = at(-1, 28.5)
-drop(ota["xmc1", -1]["g"], x, "m5", CMFB_Y + 4.0)
-via(x, CMFB_Y + 4.0, "m4", "m5")
-line("m4", x, CMFB_Y + 4.0, at(-1, 8.0), CMFB_Y + 4.0)
-via(at(-1, 8.0), CMFB_Y + 4.0, "m4", "m5")
+y = CMFB_Y + 0.5
+drop(ota["xmc1", -1]["g"], x, "m5", y)
+via(x, y, "m4", "m5")
+line("m4", x, y, at(-1, FEED_INNER + FEED_SIDE - 0.5), y)
+via(at(-1, FEED_INNER + FEED_SIDE - 0.5), y, "m4", "m5")
 
 # RESONATOR
 # Eight bent bars a side, alternately flipped so that every link is a short Metal1 bridge.
