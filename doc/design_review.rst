@@ -137,8 +137,9 @@ Second review
 Third review
 ------------
 
-The review of the first whole-circuit landing, and of the plan change it led to, found the cases below. The first
-five were raised against the landed circuit, the rest against the changed plan.
+The review of the first whole-circuit landing, and of the plan change it led to, found the cases below. Cases 1 to 5
+were raised against the landed circuit. Cases 9 to 12 were raised against the changed plan and keep the numbers of
+those findings.
 
 .. list-table::
    :header-rows: 1

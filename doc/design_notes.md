@@ -187,6 +187,15 @@ Each item names what failed, why, and what changed.
   frequency falls to 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C. OTA2 keeps 2 kOhm and 0.7 pF, with more than
   15 dB of gain margin.
 
+- Drawn, OTA1's common-mode margin fell from 48.7 to 44.7 degrees at ff_hot, 85 C (ota1_loop on the extracted
+  integ1), against the 45 degree limit. The wiring on CMCTL, CD1, CD2, TAIL, CTAIL and CMS cost about 4 degrees, and no
+  placement got it back. The CMFB feed-forward capacitors grew from 96 to 216 fF, which moves the sense zero to about
+  7 MHz, and the extracted margin is now 50.1 degrees there (53.3 on the schematic).
+- With the new compensation drawn, KLU lost the operating point of the extracted integ1 at ss_cold, -20 C (singular
+  matrix, then "timestep too small"), while Sparse and four shuffled device orders converged. KLU's pivot threshold
+  went from 0.1% to 1% of the column (`pivrel=1e-2`), which converges and left the ff_hot figures equal to four
+  digits.
+
 ### Flash
 
 - Driving the SR latch gates straight from the StrongARM outputs loaded them differently in each held state, which
