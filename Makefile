@@ -6,9 +6,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim layout layout-plot selfcheck pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings clean
 
-all: cosim layout
+all: cosim layout extract
 
 cosim: $(COSIM)
 
@@ -22,6 +22,16 @@ $(COSIM): $(RTL)
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/integ1.py -rd out=build/layout/integ1.gds
+
+# Magic's netlist of the drawn integ1, and the same with its identical parallel fingers as one
+# device each, which the whole-modulator benches simulate (signoff/dqdsm.toml, cell integ1)
+EXTRACTED := build/extracted/integ1_merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): layout scripts/merge_fingers.py
+	$(SIGNOFF) extract $(CONFIG) integ1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integ1.spice $@
 
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/layout/integ1.gds -rd png=doc/integ1_layout.png
@@ -39,15 +49,15 @@ selfcheck: build/selfcheck/requant
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
-	$(SIGNOFF) run $(CONFIG)
+signoff: cosim layout extract
 	$(SIGNOFF) run signoff/integ1.toml
+	$(SIGNOFF) run $(CONFIG)
 
 test: pytest selfcheck signoff
 	@echo "open rows and parts (signoff/pending):"
 	@cat signoff/pending
 
-spectrum: cosim
+spectrum: cosim extract
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/dqdsm.sim.sine/spec/sine/tt/codes.txt doc/spectrum_tt.png
 
@@ -62,7 +72,7 @@ CROSSED_CORNERS := sf fs ss_hot_low ff_cold_high ss_fast_rc ff_slow_rc
 crossed: $(CROSSED_BENCHES:%=build/crossed/%.log)
 	@! grep -h "^== .* failed" $^
 
-build/crossed/%.log: $(COSIM)
+build/crossed/%.log: $(COSIM) $(EXTRACTED)
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do \
 		echo "== $* $$corner"; $(SIGNOFF) sim corners/crossed.toml $* --corner $$corner \
@@ -71,10 +81,13 @@ build/crossed/%.log: $(COSIM)
 	mv $@.part $@
 
 # SIMULATOR SETTINGS, OUTSIDE CI
-# Full-length records under the strict setting (gear) and a faster one (trapezoidal with
-# xtrtol 3) at every corner a bench runs at, on the schematic.
-# Each run has its own folder, so make -j can run them side by side.
-SETTINGS_RUNS := $(foreach m,gear fast,$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
+# Full-length records under two settings at every corner a bench runs at, on the drawn view
+# that signoff simulates: fast (trapezoidal with xtrtol 3) against chgtol (the same with a
+# charge floor of 0.1 pC), the benches' own. SETTINGS=gear fast VIEW=--schematic repeats the
+# first comparison, of the strict setting with fast on the schematic.
+SETTINGS ?= fast chgtol
+VIEW ?=
+SETTINGS_RUNS := $(foreach m,$(SETTINGS),$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))
 
 settings: $(SETTINGS_RUNS:%=build/settings/%.log)
@@ -84,9 +97,9 @@ settings: $(SETTINGS_RUNS:%=build/settings/%.log)
 build/settings/decks.stamp: scripts/settings_decks.py benches/sine.sp benches/offset.sp benches/startup.sp
 	$(PYTHON) scripts/settings_decks.py && touch $@
 
-build/settings/%.log: build/settings/decks.stamp $(COSIM)
-	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --schematic \
-		$(if $(findstring offset_,$*),--samples 4) --out build/settings/run.$* > $@.part 2>&1
+build/settings/%.log: build/settings/decks.stamp $(COSIM) $(EXTRACTED)
+	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(VIEW) \
+		$(if $(findstring offset_,$*),--samples 4) -j 1 --out build/settings/run.$* > $@.part 2>&1
 	mv $@.part $@
 
 clean:

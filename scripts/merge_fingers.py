@@ -1,100 +1,113 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of Magic's extracted netlist into multi-finger devices, for simulation."""
+"""Magic's extracted integ1 with its identical parallel fingers as one device each, for simulation.
+
+Magic writes every drawn finger as a device of its own, and every shorted dummy too, so the
+extracted integ1 carries 330 MOS where its schematic has 167. The PSP model's evaluation is
+about three quarters of the whole modulator's simulation time, and integ1 is half its devices.
+
+The merge is exact. Fingers merge only where model, all four nets and every parameter (w, l,
+as, ad, ps, pd and the rest) agree, after a finger wired the other way round has its source
+and drain sides exchanged with their areas and perimeters; the merged device is that finger
+with m = the count, and the kit's subcircuit passes m to the model as its multiplier. A finger
+that differs in any parameter, such as an end finger with its own diffusion, stays a device
+of its own. MOS whose four terminals are one net carry no current and are dropped. Every other
+line (resistors, capacitors, coupling capacitors) is copied as it is.
+
+The kit's mismatch scales the threshold spread of a device with 1/sqrt(m w l), so a merged
+device has the spread of its fingers taken together; its fingers share one draw of the width
+and length offsets (4 nm and 2 nm), where Magic's netlist draws those for each finger.
+
+Usage: merge_fingers.py EXTRACTED MERGED
+"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SUMMED = ("w", "as", "ad", "ps", "pd")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)$", re.I)
-
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"cannot read the number {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+# (source area, drain area) and (source perimeter, drain perimeter) exchange with the sides
+SIDES = (("as", "ad"), ("ps", "pd"))
 
 
 def parse_mos(fields):
-    """Name, nets (d, g, s, b), model and parameters of one MOS line."""
+    """Name, nets (d, g, s, b), model and parameters of one MOS line of Magic's netlist."""
     name, drain, gate, source, bulk, model = fields[:6]
     parameters = {}
     for field in fields[6:]:
-        key, _, text = field.partition("=")
-        if not text:
-            raise ValueError(f"{name}: parameter {field!r} has no value")
+        key, sep, text = field.partition("=")
+        if not sep or not text:
+            raise ValueError(f"{name}: cannot read the parameter {field!r}")
         parameters[key.lower()] = text
-    for key in SUMMED + ("l",):
+    if "m" in parameters:
+        raise ValueError(f"{name}: already has m; the merge expects one finger a line")
+    for key in ("w", "l"):
         if key not in parameters:
             raise ValueError(f"{name}: no {key}")
     return name, (drain, gate, source, bulk), model, parameters
 
 
 def merge(lines):
-    """Lines with every set of parallel fingers as one device, and shorted dummies dropped.
-
-    Fingers merge only where model, gate, bulk, length, finger width and the pair of source and
-    drain nets all agree, so the merged device has the fingers that were drawn. A finger wired the
-    other way round has its source and drain sides swapped before the sums.
-    """
+    """(lines, MOS read, devices written, dummies dropped), merged within each subcircuit."""
+    out = []
     groups = {}
-    kept = []
-    dropped = 0
+    order = []
+    read = written = dropped = 0
+
+    def flush():
+        nonlocal written
+        for key in order:
+            first, count = groups[key]
+            out.append(first + (f" m={count}" if count > 1 else ""))
+            written += 1
+        groups.clear()
+        order.clear()
+
     for line in lines:
         fields = line.split()
+        if fields and fields[0].lower().startswith(".ends"):
+            flush()
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
-            kept.append(line)
+            out.append(line)
             continue
+        read += 1
         name, (drain, gate, source, bulk), model, parameters = parse_mos(fields)
         if drain == gate == source == bulk:
             dropped += 1
             continue
-        fingers = int(value(parameters.get("ng", "1")))
-        numbers = {key: value(parameters[key]) for key in SUMMED}
         if drain > source:
             drain, source = source, drain
-            numbers["as"], numbers["ad"] = numbers["ad"], numbers["as"]
-            numbers["ps"], numbers["pd"] = numbers["pd"], numbers["ps"]
-        key = (model, gate, bulk, parameters["l"], round(numbers["w"] / fingers, 12), drain, source)
+            for a, b in SIDES:
+                if a in parameters or b in parameters:
+                    parameters[a], parameters[b] = parameters.get(b, "0"), parameters.get(a, "0")
+        key = (model, drain, gate, source, bulk, tuple(sorted(parameters.items())))
         if key not in groups:
-            rest = {k: v for k, v in parameters.items() if k not in SUMMED + ("l", "ng")}
-            groups[key] = {"name": name, "fingers": 0, "sums": dict.fromkeys(SUMMED, 0.0), "rest": rest}
-            kept.append(key)
-        group = groups[key]
-        group["fingers"] += fingers
-        for item in SUMMED:
-            group["sums"][item] += numbers[item]
-
-    out = []
-    for item in kept:
-        if isinstance(item, str):
-            out.append(item)
-            continue
-        model, gate, bulk, length, _, drain, source = item
-        group = groups[item]
-        sums = group["sums"]
-        out.append(" ".join([group["name"], drain, gate, source, bulk, model,
-                             f"w={sums['w']:.6g}", f"l={length}", f"ng={group['fingers']}",
-                             f"as={sums['as']:.6g}", f"ad={sums['ad']:.6g}",
-                             f"ps={sums['ps']:.6g}", f"pd={sums['pd']:.6g}"]
-                            + [f"{key}={text}" for key, text in group["rest"].items()]))
-    return out, len(groups), dropped
+            text = " ".join([name, drain, gate, source, bulk, model]
+                            + [f"{k}={v}" for k, v in parameters.items()])
+            groups[key] = [text, 0]
+            order.append(key)
+        groups[key][1] += 1
+    if order:
+        raise ValueError("a MOS line after the last .ends")
+    return out, read, written, dropped
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("extracted")
     parser.add_argument("merged")
     args = parser.parse_args()
-    lines = Path(args.extracted).read_text().splitlines()
+    path = Path(args.extracted)
+    if not path.is_file():
+        sys.exit(f"merge_fingers: no file {path}")
+    lines = path.read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
-        sys.exit(f"merge_fingers: no subcircuit in {args.extracted}")
-    fingers = sum(1 for line in lines if line.split()[5:6] and line.split()[5] in MOS_MODELS)
-    out, devices, dropped = merge(lines)
-    note = (f"generated by scripts/merge_fingers.py from {args.extracted}: {fingers} MOS in {devices} devices, "
+        sys.exit(f"merge_fingers: no subcircuit in {path}")
+    try:
+        out, read, written, dropped = merge(lines)
+    except ValueError as error:
+        sys.exit(f"merge_fingers: {error}")
+    if read == 0:
+        sys.exit(f"merge_fingers: no MOS in {path}")
+    note = (f"generated by scripts/merge_fingers.py from {path}: {read} MOS fingers in {written} devices, "
             f"{dropped} shorted dummies dropped")
     Path(args.merged).write_text("\n".join([f"* {note}"] + out) + "\n")
     print(note)

@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
 """Variants of the whole-modulator decks for comparing simulator settings, written into build/settings."""
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OFFSETS_UV = (0, 10, 20)          # input offsets that move the sine record's trajectory
 # name: (integration method, control lines)
-SETTINGS = {"gear": ("gear", []), "trap": ("trap", []), "fast": ("trap", ["set xtrtol=3"])}
+SETTINGS = {"gear": ("gear", []), "trap": ("trap", []), "fast": ("trap", ["set xtrtol=3"]),
+            "chgtol": ("trap chgtol=1e-13", ["set xtrtol=3"])}
 
 
 def variant(text, setting, vin_dc=None):
     method, control = SETTINGS[setting]
     title, rest = text.split("\n", 1)
+    # the bench's own setting gives way to the one compared
+    rest, found = re.subn(r"\* INTEGRATION\n(\*.*\n)*\.options method=[^\n]*\n", "", rest)
+    if found != 1:
+        raise ValueError("deck has no INTEGRATION block with its .options line")
+    rest = rest.replace("\nset xtrtol=3\n", "\n")
     if vin_dc is not None:
         if ".param vin_dc=0 " not in rest:
             raise ValueError("deck has no '.param vin_dc=0' to move")
