@@ -30,7 +30,7 @@ EXTRACTED := build/extracted/integ1_merged.spice
 extract: $(EXTRACTED)
 
 $(EXTRACTED): layout scripts/merge_fingers.py
-	$(SIGNOFF) extract $(CONFIG) integ1
+	$(SIGNOFF) extract signoff/integ1.toml integ1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integ1.spice $@
 
 layout-plot: layout
