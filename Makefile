@@ -82,10 +82,10 @@ build/crossed/%.log: $(COSIM) $(EXTRACTED)
 
 # SIMULATOR SETTINGS, OUTSIDE CI
 # Full-length records under two settings at every corner a bench runs at, on the drawn view
-# that signoff simulates: fast (trapezoidal with xtrtol 3) against chgtol (the same with a
-# charge floor of 0.1 pC), the benches' own. SETTINGS=gear fast VIEW=--schematic repeats the
-# first comparison, of the strict setting with fast on the schematic.
-SETTINGS ?= fast chgtol
+# that signoff simulates: fast (trapezoidal with xtrtol 3) against gear_chgtol (gear with
+# xtrtol 3 and a charge floor of 0.1 pC), the benches' own. SETTINGS=gear fast VIEW=--schematic
+# repeats the first comparison, of the strict setting with fast on the schematic.
+SETTINGS ?= fast gear_chgtol
 VIEW ?=
 SETTINGS_RUNS := $(foreach m,$(SETTINGS),$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))

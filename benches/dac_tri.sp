@@ -69,7 +69,10 @@ xdut sump sumn p z n clk rstn refp refn vcm vdda 0 dac_tri
 * OPERATING POINT
 * Started at 0 V, Newton fails on the latches and then on the bar nodes, which
 * carry no current in the zero state. The reset state and VCM are given as a
-* start, so the first Newton run converges at every corner.
+* start, so the first Newton run converges at every corner. KLU cannot add the
+* matrix entries that a .nodeset needs, so this small bench, which holds no
+* extracted cell, takes the Sparse solver.
+.options sparse
 .nodeset v(xdut.clkb)=0 v(xdut.clki)={vdd}
 .nodeset v(xdut.xp)=0.6 v(xdut.xn)=0.6
 .nodeset v(xdut.rp1)=0.6 v(xdut.rn1)=0.6 v(xdut.rp2)=0.6 v(xdut.rn2)=0.6
