@@ -81,11 +81,11 @@ build/crossed/%.log: $(COSIM) $(EXTRACTED)
 	mv $@.part $@
 
 # SIMULATOR SETTINGS, OUTSIDE CI
-# Full-length records under two settings at every corner a bench runs at, on the drawn view
-# that signoff simulates: fast (trapezoidal with xtrtol 3) against gear_chgtol (gear with
-# xtrtol 3 and a charge floor of 0.1 pC), the benches' own. SETTINGS=gear fast VIEW=--schematic
-# repeats the first comparison, of the strict setting with fast on the schematic.
-SETTINGS ?= fast gear_chgtol
+# Full-length records under two settings at every corner a bench runs at: the strict setting
+# (gear) against fast (trapezoidal with xtrtol 3), the benches' own. VIEW=--schematic runs them
+# on the schematic, as the first comparison did; without it they run on the drawn view that
+# signoff simulates. SETTINGS names others of scripts/settings_decks.py.
+SETTINGS ?= gear fast
 VIEW ?=
 SETTINGS_RUNS := $(foreach m,$(SETTINGS),$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))

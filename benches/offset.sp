@@ -10,13 +10,10 @@ Modulator at zero input, 10 cycles to settle and 64 codes for the offset
 .save v(code2) v(code1) v(code0)
 
 * INTEGRATION
-* Gear at a truncation tolerance of 3 (xtrtol), in place of the 1 that ngspice forces with
-* XSPICE devices, and a charge floor of 0.1 pC in the truncation test (chgtol), in place of
-* 0.01 pC, so that the femtofarad nodes of the logic and comparators stop setting the step;
-* the integrating capacitors hold more than the floor. Trapezoidal integration with the
-* same floor stopped with 'timestep too small'. Compared with the other settings on
-* full-length records, see the design notes.
-.options method=gear chgtol=1e-13
+* Trapezoidal at a truncation tolerance of 3 (xtrtol), in place of gear at the 1 that
+* ngspice forces with XSPICE devices. Compared with that on full-length records, see the
+* design notes, where looser settings that stopped with 'timestep too small' are listed.
+.options method=trap
 
 .control
 set xtrtol=3

@@ -9,13 +9,10 @@ Modulator from a 1 us supply ramp, settling of bias, common modes and integrator
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn) v(xdut.ib1) v(xdut.ib2)
 
 * INTEGRATION
-* Gear at a truncation tolerance of 3 (xtrtol), in place of the 1 that ngspice forces with
-* XSPICE devices, and a charge floor of 0.1 pC in the truncation test (chgtol), in place of
-* 0.01 pC, so that the femtofarad nodes of the logic and comparators stop setting the step;
-* the integrating capacitors hold more than the floor. Trapezoidal integration with the
-* same floor stopped with 'timestep too small'. Compared with the other settings on
-* full-length records, see the design notes.
-.options method=gear chgtol=1e-13
+* Trapezoidal at a truncation tolerance of 3 (xtrtol), in place of gear at the 1 that
+* ngspice forces with XSPICE devices. Compared with that on full-length records, see the
+* design notes, where looser settings that stopped with 'timestep too small' are listed.
+.options method=trap
 
 .control
 set xtrtol=3

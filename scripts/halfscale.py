@@ -70,7 +70,7 @@ def error_pct(mean, ideal):
 def main():
     parser = argparse.ArgumentParser()
     # the deck benches' setting; the strict one is --options method=gear --control ''
-    parser.add_argument("--options", default="method=gear chgtol=1e-13", help=".options line of the integration setting")
+    parser.add_argument("--options", default="method=trap", help=".options line of the integration setting")
     parser.add_argument("--control", default="set xtrtol=3", help="first line of the .control block, for the same")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))

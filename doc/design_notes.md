@@ -2,7 +2,7 @@
 
 These notes keep each design failure that we met while building the first transistor-level modulator, with its
 cause and fix, and the cost of simulating the whole circuit. Figures name the bench and corner of the run that gave
-them. Every figure here comes from the schematic (no layout has been drawn yet).
+them, and come from the schematic unless they name the extracted integ1.
 
 ## Loop
 
@@ -256,6 +256,18 @@ Each item names what failed, why, and what changed.
   the larger magnitude.
 - To halve the cost of the DC benches we tried reltol 1e-3. It gave the same codes as 1e-4 in a 20-cycle run at tt,
   but the halfscale run at ff_hot stopped with "timestep too small" at 4.4 us. Every bench is back at reltol 1e-4.
+- The first CI run with integ1 drawn did not finish within CI's 120 minutes: with Magic's netlist and the strict
+  setting the sine run alone needed about 140 CPU minutes at 12.7 s a cycle. The finger merge and the integration
+  setting of the simulation cost section below are the fix.
+- The dac_tri bench aborted at every corner once KLU was taken for every bench, because KLU cannot add the matrix
+  entries that a `.nodeset` needs ("KLU mode cannot create a new element"). The bench had not been run between that
+  change and CI. It takes the Sparse solver with `.options sparse` (it holds no extracted cell), and reads a
+  transition-delay spread of 8.46 ps and a skew shift of 0.49 ps at tt again.
+- The planted Miller fault gave an error in CI instead of a failed row: signoff checks the project's merged netlist
+  of integ1 against the schematic wherever it is used, and the fault changes the schematic of the OTA that integ1
+  holds. The fault's patch now also takes the merged netlist out of its copy, so the copy simulates Magic's netlist
+  of the drawn integ1, as for a cell with no project netlist; ota2_pm then reads -39 and -32 degrees at tt
+  (`signoff sim` in a patched copy).
 
 ## Simulation cost
 
@@ -302,19 +314,22 @@ strict setting against the budget of 150, and the sine run alone to about 140 mi
 
 `make crossed` runs the shortest bench of each block once at each corner of `corners/crossed.toml`, and the logs go
 to `build/crossed/`. The OTA benches run at -20 C and 85 C whatever the corner says, so ss_hot_low and ff_cold_high
-repeat ss_cold and ff_hot for them. The table gives the worst value of each figure over both temperatures, with the
-OTA1 compensation above. Before that change, OTA1 read 5.5 degrees at ff_slow_rc and every other figure was within
-its limit. The start-up figures at the crossed corners did not move with the change, and at ff_hot start-up settled
-one clock earlier (1254 to 1223 ns).
+repeat ss_cold and ff_hot for them. The table gives the worst value of each figure over both temperatures. The OTA
+columns come from the run with the final OTA circuit (OTA1's compensation and the CMFB capacitors above) and integ1
+drawn, on Magic's netlist (commit bb4d303); the DAC, flash and start-up columns from the earlier run on the schematic,
+whose blocks have not changed since, except that start-up then ran with the strict setting. Before the compensation
+change, OTA1 read 5.5 degrees at ff_slow_rc, and every other figure was within its limit. The start-up figures at
+the crossed corners did not move with the change, and at ff_hot start-up settled one clock earlier (1254 to
+1223 ns).
 
 | Corner | OTA1 PM | OTA1 CM PM | OTA2 PM | OTA2 CM PM | DAC spread, skew | Flash resolve, threshold error | Start-up |
 |---|---|---|---|---|---|---|---|
-| sf | 75.3 deg | 54.6 deg | 85.9 deg | 68.2 deg | 7.8 ps, 0.3 ps | 1.85 ns, 3.5 mV | 1129 ns |
-| fs | 75.0 deg | 53.3 deg | 85.8 deg | 68.1 deg | 10.2 ps, 0.6 ps | 1.74 ns, 2.5 mV | 1129 ns |
-| ss_hot_low | 78.4 deg | 58.4 deg | 88.6 deg | 70.9 deg | 12.4 ps, 0.7 ps | 2.95 ns, 2.5 mV | 1004 ns |
-| ff_cold_high | 70.5 deg | 48.8 deg | 82.4 deg | 64.4 deg | 9.2 ps, 0.2 ps | 1.18 ns, 5.5 mV | 1254 ns |
-| ss_fast_rc | 71.0 deg | 51.7 deg | 82.8 deg | 63.6 deg | 10.6 ps, 0.5 ps | 2.34 ns, 1.5 mV | 1129 ns |
-| ff_slow_rc | 78.3 deg | 56.8 deg | 88.7 deg | 73.5 deg | 11.0 ps, 0.2 ps | 1.67 ns, 2.5 mV | 1129 ns |
+| sf | 74.3 deg | 55.4 deg | 84.8 deg | 72.9 deg | 7.8 ps, 0.3 ps | 1.85 ns, 3.5 mV | 1129 ns |
+| fs | 73.8 deg | 54.1 deg | 84.7 deg | 72.3 deg | 10.2 ps, 0.6 ps | 1.74 ns, 2.5 mV | 1129 ns |
+| ss_hot_low | 77.4 deg | 59.0 deg | 87.5 deg | 75.5 deg | 12.4 ps, 0.7 ps | 2.95 ns, 2.5 mV | 1004 ns |
+| ff_cold_high | 69.3 deg | 50.1 deg | 81.2 deg | 68.8 deg | 9.2 ps, 0.2 ps | 1.18 ns, 5.5 mV | 1254 ns |
+| ss_fast_rc | 70.7 deg | 52.9 deg | 81.8 deg | 69.0 deg | 10.6 ps, 0.5 ps | 2.34 ns, 1.5 mV | 1129 ns |
+| ff_slow_rc | 76.6 deg | 56.9 deg | 87.5 deg | 76.9 deg | 11.0 ps, 0.2 ps | 1.67 ns, 2.5 mV | 1129 ns |
 
 Every flash run had no unstable and no wrong decision. The limits are 55 and 45 degrees, 20 ps, 5 ns and 2000 ns.
 
