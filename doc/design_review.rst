@@ -171,9 +171,14 @@ those findings.
      - A whole signoff run spent 300 to 480 CPU minutes (finding 9 below), past what a 2-core machine can run in
        CI's 120 minutes.
      - high
-     - Bench initial conditions, the half-scale polarities run side by side, and a comparison of integration
-       methods on full-length records. The budget is still missed, and the miss is recorded with its figures.
-     - Cost per cycle, summed CPU and longest run in ``doc/design_notes.md``; CI wall time.
+     - Bench initial conditions (20 settling cycles in place of 64 and 44, 10 in place of 40); an exact merge of the
+       extracted integ1's identical fingers (681 MOS to 532, the same figures); trapezoidal integration at xtrtol 3,
+       compared with the strict setting on full-length records. Looser settings cut the iterations by up to 43% in
+       short runs, but trapezoidal at xtrtol 7, reltol 1e-3 and a 0.1 pC charge floor each stopped with 'timestep
+       too small' in longer runs, and reltol 3e-4 was not carried into a whole run. The budget is still missed
+       (6.2 to 7.3 s a cycle with every core busy, 386 CPU minutes a whole run, 70.5 minutes its longest run, about
+       200 minutes on a 2-core machine), and the miss is recorded with its figures.
+     - Cost per cycle, per bench, summed CPU and longest run in ``doc/design_notes.md``; CI wall time.
    * - 4
      - settle_ns followed only the bias and the common modes, which track the supply ramp, while the integrators
        start at their rails and take 16 to 25 cycles to come back.

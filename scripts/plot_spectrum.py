@@ -24,7 +24,7 @@ def main():
     parser.add_argument("--record", type=int, default=640)
     parser.add_argument("--bin", type=int, default=3)
     parser.add_argument("--supply", type=float, default=1.2)
-    parser.add_argument("--title", default="Schematic, sine bench at tt, -3 dBFS")
+    parser.add_argument("--title", default="Sine at tt, integ1 extracted")
     args = parser.parse_args()
     codes = flash_codes(read_wrdata(args.codes), args.settle, args.record, args.supply) / 7.0
     power = spectrum(codes)

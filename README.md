@@ -25,33 +25,49 @@ d_cosim and Verilator. The first integrator with its tri-level DAC (integ1) is d
 
 ## Results
 
-Every figure below comes from the schematic. None comes from an extracted layout or the model yet, because neither
-exists. The rows of the specification are from the `signoff run signoff/dqdsm.toml` of commit 2cd6c76, which ended
-SIGNOFF OPEN. The block figures are from `signoff sim signoff/dqdsm.toml BENCH --corner CORNER` runs of the same
-circuits.
+The rows of the specification below are from a run of `.ci/run` on a clean clone of commit 4c4be0d with an empty
+HOME, on an 8-core machine (73 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF PASS, and `signoff run
+signoff/dqdsm.toml` ended SIGNOFF OPEN, with every failing item on the pending list. That run spent 386 CPU
+minutes, so on a 2-core machine it would take about 200 minutes, past CI's 120; the design notes (simulation cost)
+give each bench's cost and what would close the budget. integ1 (OTA1 with the tri-level DAC) is drawn, and every
+bench that holds it simulates its extracted layout: Magic's netlist, in `signoff/dqdsm.toml` with its identical
+parallel fingers merged (`scripts/merge_fingers.py`, exact, see the design notes). Every other block is simulated
+from its schematic, so a whole-modulator figure is marked "integ1 extracted" and comes from that mixed netlist.
+None comes from the model, which is not built yet.
 
 | Row or figure | Limit | Result | Source and run |
 |---|---|---|---|
-| SNDR at -3 dBFS, 150 kHz, in 500 kHz, tt | at least 64 dB | 74.1 dB | schematic, sine bench, signoff run |
-| Analog supply power, tt, 1.2 V, 27 C | at most 4.5 mW | 2.24 mW | schematic, sine bench, signoff run |
-| Mean of 256 codes at +half scale, error | within +/-1 %FS | -0.22 to +0.06 %FS | schematic, halfscale bench at three corners, signoff run |
-| Mean of 256 codes at -half scale, error | within +/-1 %FS | -0.06 to +0.22 %FS | schematic, halfscale bench at three corners, signoff run |
-| Input-referred offset sigma, 16 samples, tt | at most 2 mV | 1.49 mV | schematic, offset bench, signoff run |
-| Settling from a 1 us supply ramp | at most 2000 ns | 941.5 ns at every corner | schematic, startup bench, signoff run |
-| OTA1 phase margin in integ1, -20 C and 85 C | at least 55 deg | 65.5 deg (ff_hot, -20 C) | schematic, ota1_loop bench, signoff run |
-| OTA1 common-mode phase margin | at least 45 deg | 48.7 deg (ff_hot, 85 C) | schematic, ota1_loop bench, signoff run |
-| OTA2 phase margin in integ2 | at least 55 deg | 83.2 deg (ff_hot, -20 C) | schematic, ota2_loop bench, signoff run |
-| OTA2 common-mode phase margin | at least 45 deg | 64.4 deg (ff_hot, 85 C) | schematic, ota2_loop bench, signoff run |
+| SNDR at -3 dBFS, 150 kHz, in 500 kHz, tt | at least 64 dB | 71.6 dB | integ1 extracted, sine bench, CI run |
+| Analog supply power, tt, 1.2 V, 27 C | at most 4.5 mW | 2.26 mW | integ1 extracted, sine bench, CI run |
+| Mean of 256 codes at +half scale, error | within +/-1 %FS | -0.28 to -0.11 %FS (tt, ss_cold and ff_hot) | integ1 extracted, halfscale bench at three corners, CI run |
+| Mean of 256 codes at -half scale, error | within +/-1 %FS | +0.22 to +0.33 %FS | integ1 extracted, halfscale bench at three corners, CI run |
+| Input-referred offset sigma, 16 samples, tt | at most 2 mV | 1.92 mV | integ1 extracted, offset bench, CI run |
+| Settling from a 1 us supply ramp | at most 2000 ns | 1129, 910.2 and 1222.7 ns (tt, ss_cold, ff_hot) | integ1 extracted, startup bench, CI run |
+| OTA1 phase margin in integ1, -20 C and 85 C | at least 55 deg | 69.3 deg (ff_hot, -20 C), the same to six digits on both netlists | extracted, ota1_loop bench, both configurations of the CI run |
+| OTA1 common-mode phase margin | at least 45 deg | 50.1 deg (ff_hot, 85 C) | extracted, ota1_loop bench, CI run |
+| OTA2 phase margin in integ2 | at least 55 deg | 81.2 deg (ff_hot, -20 C) | schematic, integ1 extracted as its driver, ota2_loop bench, CI run |
+| OTA2 common-mode phase margin | at least 45 deg | 68.8 deg (ff_hot, 85 C) | schematic, integ1 extracted as its driver, ota2_loop bench, CI run |
+| Spread of the tri-level element's transition delays (project row) | at most 20 ps | 8.5, 10.9 and 11.0 ps (tt, ss_cold, ff_hot) | schematic, dac_tri bench, CI run |
+| Shift of a transition delay, controls 300 ps apart (project row) | at most 20 ps | 0.49, 0.47 and 0.21 ps | schematic, dac_tri bench, CI run |
+| integ1 drawn: DRC, LVS, area | zero errors, a match | 0 errors, match, 244.4 x 244.05 um (59,646 um2), 1,820 fF of wiring | layout, `signoff/integ1.toml`, CI run |
 | SNDR and SFDR on the model, model agreement | | not built yet | on the pending list |
 | Requantizer bench, reset test and flow | | not built yet | on the pending list |
-| Peak differential swing, integ1 and integ2, tt | | 372 mV and 234 mV | schematic, sine bench, signoff run |
-| Flash threshold error, resolve time | | 2.5 mV at most, 2.5 ns at most (ss_cold) | schematic, flash bench at three corners |
-| Spread of the tri-level element's transition time constants | within 20 ps | 12.0, 15.4 and 14.7 ps (tt, ss_cold, ff_hot) | schematic, dac_tri bench |
+| Peak differential swing, integ1 and integ2, tt | | 361 mV and 213 mV | integ1 extracted, sine bench, CI run |
+| Flash threshold error, resolve time | | 2.5 mV at most, 2.5 ns at most (ss_cold) | schematic, flash bench at three corners, earlier `signoff sim` runs |
+
+One 640-code transistor record spreads over about 6 dB with the loop's trajectory: at tt the same bench with 0, 10
+and 20 uV of input offset read 71.6, 73.7 and 71.5 dB (`make settings`, integ1 extracted). The sine row therefore
+shows a working loop at tt and cannot resolve a gain of a few dB, such as the resonator's; the model will. The offset
+stands 4% under its limit, and OTA1's own offset, 1.89 mV sigma referred to the input, is nearly all of it (design
+notes, open points).
 
 The output spectrum of the sine run is in `doc/spectrum_tt.png`, written by `scripts/plot_spectrum.py` through
-`make spectrum`.
+`make spectrum`, and the layout of integ1 in `doc/integ1_layout.png`, written from the GDS by `layout/plot_layout.py`
+through `make layout-plot`.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
+
+![Layout of integ1](doc/integ1_layout.png)
 
 ## Pins
 
@@ -94,6 +110,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws integ1 into `build/layout/integ1.gds` |
+| `make extract` | extracts integ1 with Magic (`signoff extract`) and writes the netlist with its identical fingers merged, which `signoff/dqdsm.toml` simulates |
 | `make layout-plot` | writes `doc/integ1_layout.png` from that GDS |
 | `make spectrum` | runs the sine bench at tt and writes `doc/spectrum_tt.png` |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |

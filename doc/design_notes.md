@@ -271,44 +271,160 @@ Each item names what failed, why, and what changed.
 
 ## Simulation cost
 
-The whole modulator now has 518 MOS devices on the schematic (the retiming flip-flops, their clock buffer and the Z
-dummy added 110), 114 rppd resistors (the unit segments of integ1 and the resonator bars added 62) and 32 cmim
-capacitors. Magic extracts every finger of integ1 as a device of its own, so with integ1 drawn the modulator
-simulates 677 MOS and about 1,560 wiring capacitors. More than 85% of a run is spent evaluating the device models,
-so the cost of a cycle follows the device count.
+### Where the time goes
 
-Every figure below is CPU time on one core of this machine while four to ten other runs shared it, measured with
-`rusage` in short copies of the sine bench (20 or 40 cycles at tt) or with `time` around whole runs.
+The whole modulator has 518 MOS devices on the schematic (the retiming flip-flops, their clock buffer and the Z
+dummy added 110), 114 rppd resistors and 32 cmim capacitors. Magic extracts every finger of integ1 as a device of
+its own, and every shorted dummy too, so with integ1 drawn the modulator simulated 681 MOS and about 1,560 wiring
+capacitors. `perf record` over 20 cycles of the sine bench at tt put 63% of the time in the PSP model
+(psp103.osdi), 15% in the maths library that it calls (pow, log, exp), 17% in ngspice itself (solver, integration,
+XSPICE) and 2% in the rppd model. The cost of a run is therefore the number of MOS devices times the number of
+Newton iterations, and the two levers are the device count and the iterations that the integration setting needs.
 
-| Circuit and setting | CPU a cycle | Accepted timepoints a cycle |
+### Exact finger merge
+
+`scripts/merge_fingers.py` writes Magic's netlist of integ1 with every set of identical parallel fingers (same
+model, same four nets, same w, l, as, ad, ps and pd) as one device with m equal to their count, and drops the MOS
+whose four terminals are one net. The kit's subcircuit passes m to the PSP model as its multiplier, so the merged
+device carries exactly the current and charge of its fingers; end fingers with their own diffusion stay devices
+of their own. integ1 goes from 330 MOS to 181 (8 dummies dropped), the modulator from 681 to 532. signoff takes
+this netlist as the project's extraction of integ1 in `signoff/dqdsm.toml` and checks on every use that it matches
+the schematic; `signoff/integ1.toml` keeps Magic's own netlist. In the last CI run below, the ota1_loop bench of
+the two configurations gave the same phase margins, common-mode margins, gains and offsets at every corner and both
+temperatures to six digits (for example 69.2836 and 50.8793 deg at ff_hot, -20 C), and a 20-cycle copy of the sine
+bench gave the same codes with 25,361 Newton iterations against 25,115, in 93 s against 126 s run side by side.
+The mismatch of a merged device keeps its threshold and current-factor spread, which the kit scales with
+1/sqrt(m w l); its fingers share one draw of the 4 nm width and 2 nm length offsets, where Magic's netlist draws
+those for each finger.
+
+An earlier merge summed the fingers into one wide device with ng fingers. It moved OTA1's phase margin by
+1.7 degrees against Magic's netlist, and its cause was not found, so it was dropped. The exact merge changes no
+parameter of any finger and only counts them.
+
+### Integration setting
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, and the timestep is bound
+by the truncation error. Short copies of the whole-modulator benches, all on the merged integ1 unless they say
+otherwise, gave these Newton iterations (the first table: 20 cycles of the sine bench at tt from the bench initial
+condition; the second: the full 74 cycles of two offset samples of the first CI run below, samples 10 and 4, which
+had stopped there):
+
+| Setting | Iterations, 20 sine cycles | Accepted timepoints | Codes against trapezoidal, xtrtol 3 |
+|---|---|---|---|
+| trapezoidal, xtrtol 3 ("fast", taken) | 25,361 | 5,367 | reference |
+| trapezoidal, xtrtol 7 | 21,089 | 4,154 | same 19 codes |
+| gear, xtrtol 7 | 26,039 | 5,479 | same 19 codes |
+| trapezoidal, xtrtol 3, reltol 3e-4 (Magic's netlist) | 19,027 | 3,756 | same 19 codes |
+| trapezoidal, xtrtol 3, reltol 1e-3 (Magic's netlist) | 14,349 | 2,506 | part at the 6th code |
+| trapezoidal, xtrtol 7, reltol 3e-4 (Magic's netlist) | stopped, 'timestep too small' at 194 ns | | |
+| trapezoidal, xtrtol 3, chgtol 1e-13 | 14,760 | 2,716 | part at the 17th code |
+| trapezoidal, xtrtol 3, chgtol 1e-12 | stopped, 'timestep too small' at 210 ns | | |
+| trapezoidal, xtrtol 7, chgtol 1e-13 | 15,023 | 2,236 | part at the 7th code |
+| trapezoidal, xtrtol 3, chgtol 1e-13, abstol 1e-10 | 14,508 | 2,717 | |
+
+| Setting | Iterations, offset sample 10 | Iterations, offset sample 4 |
+|---|---|---|
+| trapezoidal, xtrtol 3 ("fast", taken) | 88,513 | 81,096 |
+| gear, xtrtol 7 | 93,497 | 82,969 |
+| trapezoidal, xtrtol 7 | stopped at 0.82 us | 67,387 |
+| gear, xtrtol 7, chgtol 1e-13 | 53,443 | stopped at 0.44 us |
+| gear, xtrtol 3, chgtol 1e-13 | 66,334 | 60,392 |
+| trapezoidal, xtrtol 3, chgtol 1e-13 | stopped at 0.29 us (in CI) | stopped at 0.69 us (in CI) |
+
+chgtol is the charge floor of ngspice's truncation test: a state's tolerance is reltol times the larger of its
+charge and chgtol. At the default 1e-14 C every femtofarad node of the logic, the comparators and the DAC drivers
+is held to 1e-18 C, which sets the step at every edge. At 1e-13 C those nodes get 1e-17 C, while the integrating
+capacitors (4.46 pF in integ1, carrying about 0.8 pC at full swing) stay on their relative tolerance except within
+about 20 mV of zero, where the floor allows 1e-17 C, a few microvolts on 4.46 pF.
+
+The first CI run after the merge took trapezoidal integration with that floor. It stopped with 'timestep too
+small' in 5 of 16 offset samples, at all three half-scale corners, in the start-up bench at ff_hot, and in 2 of 3
+full sine records of `make settings`; where it ran, its sine record read 67.1 dB with an OTA2 swing of 268 mV,
+against 214 to 224 mV in the three "fast" records. Trapezoidal at xtrtol 7 without the floor, and gear at
+xtrtol 7 with it, each stopped on one of the two offset samples above. Gear at xtrtol 3 with the floor ran both
+samples with 75% of the iterations of "fast", and was taken for the second CI run, which stopped with 'timestep too small' at the tt and ss_cold
+half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
+voltage past its vmax on a resistor segment, a sign that Newton left the circuit's range at a step that the looser
+test allowed. So the floor is rejected, and the benches run "fast": trapezoidal at xtrtol 3 with ngspice's default
+floor, which has not stopped in any run of the comparison below or of the last CI run.
+
+The comparison of settings on full-length records, at every corner each bench runs at:
+
+| Record | gear, xtrtol 1 (strict), schematic | trapezoidal, xtrtol 1, schematic | "fast", schematic | "fast", integ1 extracted |
+|---|---|---|---|---|
+| sine at tt, 0 uV of input offset | stopped at its 150-minute limit | 68.52 dB | not finished | 71.58 dB |
+| sine at tt, 10 uV | 75.54 dB | 75.52 dB | not finished | 73.65 dB |
+| sine at tt, 20 uV | 77.16 dB | 77.27 dB | not finished | 71.52 dB |
+| halfscale at tt, +/- error | -0.279, +0.279 %FS | | -0.279, +0.279 %FS | -0.279, +0.279 %FS |
+| halfscale at ss_cold | -0.1674, +0.1116 %FS | | -0.1116, +0.1116 %FS | -0.1116, +0.2232 %FS |
+| halfscale at ff_hot | -0.3348, +0.279 %FS | | not finished | -0.1116, +0.3348 %FS |
+| startup at tt, ss_cold, ff_hot | 1129, 910.2, 1222.7 ns | | the same | the same |
+| offset, samples 1 to 4 | -2.4351 to +2.1645 mV | | the same four values | -1.2175, -0.5411, -0.6764, +0.8117 mV |
+
+The schematic columns are from `make settings` runs on the schematic earlier in this work, each pair of settings
+side by side on the same circuit; the extracted column is from `make settings` on the drawn view with the merged
+integ1, and its sine at 0 uV and ff_hot half-scale figures are the last CI run's. The strict and "fast" sine
+records did not run on the same view, so they compare only as sets within the spread of one record (about 6 dB
+with the trajectory). On
+the same schematic the half-scale means of the two settings agree within 0.06 %FS (two of 256 codes moving by one
+level), and start-up and the offset samples to every digit. The extracted view with "fast" moves the half-scale
+means by up to 0.22 %FS from the strict schematic figures (ff_hot, +half scale), which leaves 0.66 %FS of the
+1 %FS limit. The "fast" sine records on the schematic were lost when the machine restarted.
+
+### Cost of a whole signoff run
+
+Three runs of `.ci/run` on a clean clone, on this machine's 8 cores, carried the merge and the settings above:
+
+| Run | Commit | Setting | Ended |
+|---|---|---|---|
+| first | d18c72d | trapezoidal, xtrtol 3, chgtol 1e-13 | exit 2 after 52 minutes: 'timestep too small' in half-scale, offset and start-up runs, the dac_tri bench aborted, the Miller fault gave an error |
+| second | c747eb9 | gear, xtrtol 3, chgtol 1e-13 | stopped by hand after 'timestep too small' at two half-scale corners |
+| last | 4c4be0d | trapezoidal, xtrtol 3 ("fast") | exit 0 in 73 minutes, SIGNOFF PASS on integ1 and SIGNOFF OPEN on dqdsm, 386 CPU minutes (user time of the whole run) |
+
+Cost of each bench in the last run, as the time from writing a run's deck to its last file, with every core busy (for
+its first 25 minutes two runs of the second CI run were still going beside it, which slowed offset samples 1 to 4
+and the first half-scale polarity by about a quarter):
+
+| Bench | Runs | Cycles a run | Minutes a run | Minutes in all | CPU a cycle |
+|---|---|---|---|---|---|
+| sine | 1 | 660 | 70.5 | 70.5 | 6.4 s |
+| halfscale | 3 corners x 2 polarities | 276 | 28.4 to 33.8 | 185.5 | 6.2 to 7.3 s |
+| offset | 16 samples | 74 | 6.9 to 10.5 | 131.2 | 5.6 to 8.5 s |
+| startup | 3 | 80 | 5.6 to 6.4 | 18.4 | 4.2 to 4.8 s |
+| ota1_loop, ota2_loop, dac_tri | 15 | | 0.3 to 0.8 | 7.0 | |
+| integ1 configuration (drc, lvs, pex, ota1_loop at 6 points, the layout fault) | | | | about 6 | |
+
+A cycle costs 6.2 to 7.3 s of CPU with all 8 cores busy, and 4.5 to 5.1 s in the 20-cycle copies with fewer runs
+beside them, against the budget of 1.8 s; before the merge it was 8.2 s with Magic's netlist and "fast", and
+12.7 s with the strict setting, in short copies (table below). The summed CPU of the whole run was 386 minutes
+against the budget of 150, and the longest run (the sine) 70.5 minutes against 25. The run took 73 minutes of wall
+time on 8 cores, within CI's 120-minute limit, where the first CI run of the drawn integ1 (Magic's netlist, strict
+setting) had not finished in 120. On a 2-core machine the same work would take about 200 minutes, so CI does not
+land there: that miss stands, with the figures above.
+
+| Circuit and setting, short copies of the sine bench |  CPU a cycle | Accepted timepoints a cycle |
 |---|---|---|
 | first landing (408 MOS), gear, reltol 1e-4, Sparse | 3.9 to 4.1 s | 410 |
 | schematic before the flip-flops, same setting | 6.6 to 7.1 s | 480 |
 | schematic with the flip-flops, same setting | about 10 s (full sine runs) | |
-| extracted integ1, Sparse | 32 s | 490 |
-| extracted integ1, KLU | 12.7 s | 480 |
-| extracted integ1, KLU, gear with xtrtol 3 | 10.0 s | 340 |
-| extracted integ1, KLU, trapezoidal with xtrtol 3 | 8.2 s | 255 |
+| Magic's integ1, Sparse | 32 s | 490 |
+| Magic's integ1, KLU | 12.7 s | 480 |
+| Magic's integ1, KLU, gear with xtrtol 3 | 10.0 s | 340 |
+| Magic's integ1, KLU, trapezoidal with xtrtol 3 | 8.2 s | 255 |
+| merged integ1, KLU, trapezoidal with xtrtol 3 | 4.5 to 5.1 s, 2 to 7 runs beside it | 258 |
 
-The first landing's figures came from a machine that was less loaded, and this one reads about 1.6 times slower on
-the same bench. Three changes cost time: the flip-flops, the unit segments, and above all the extracted integ1,
-whose 1,560 coupling capacitors made Sparse 1.3 spend half of every run factoring the matrix. KLU factors the same
-matrix in a tenth of the time and gave the same codes and power to five digits over 20 cycles, so it is taken
-everywhere. Bench initial conditions cut the settling cycles (sine 64 to 20, half scale 44 to 20, offset 40 to 10),
-and the two half-scale polarities run side by side, so the halfscale bench takes half its former wall time.
+The rows were measured at different loads of the machine; run side by side, the merge alone took a quarter off.
 
-We also tried merging Magic's parallel fingers into multi-finger devices, which halves integ1's device count. It
-moved OTA1's phase margin by 1.7 degrees against Magic's own netlist at tt, which we could not explain in time, so
-it was dropped.
+What else would close the budget:
 
-The budget of 1.8 s a cycle is missed by a factor of 4.5 with the strict setting and by 4.6 even with the faster
-one on this machine's measurements. The summed CPU of a whole signoff run comes to about 700 CPU minutes with the
-strict setting against the budget of 150, and the sine run alone to about 140 minutes. What else would close it:
-
-- a lighter flip-flop (34 MOS each now, about 20 would do with the same edge alignment),
-- a finger merge that is shown equal to Magic's netlist, which would take integ1 from 330 to about 170 devices,
-- fewer timepoints at the rising edge, where the seven comparators take about 45% of all timepoints,
-- a faster machine, since the long pole is one run on one core.
+- reltol 3e-4 at xtrtol 3, which cut the iterations of the 20-cycle copy by 24% with the same codes, once it has run
+  whole records at every corner without stopping (reltol 1e-3 stopped in the half-scale run at ff_hot),
+- a lighter flip-flop in dac_tri (34 MOS each now, about 20 would do with the same edge alignment), about 8% of the
+  devices,
+- fewer timepoints at the clock edges, where the seven comparators, the requantizer's bridges and the DAC drivers
+  take nearly 90% of the timepoints of a cycle (the 2 ns after the rising edge and the 4.4 ns after the falling
+  edge, in the 20-cycle copies),
+- a faster machine, since the long poles are single runs on one core.
 
 ## Crossed corners
 
@@ -340,8 +456,10 @@ Every flash run had no unstable and no wrong decision. The limits are 55 and 45 
   show what it costs.
 - OTA1's own offset, printed by ota1_loop as `ota1_vos_mv` (the differential summing-node voltage at the operating
   point, positive with SUMP above SUMN), has a sigma of 0.88 mV over 16 samples at tt, against 0.6 mV in the budget.
-  Through the noise gain of 2.16 (1 + 20/17.5 + 20/1365) that is 1.89 mV at the input, close to the 2 mV limit of
-  the whole modulator on its own.
+  Through the noise gain of 2.16 (1 + 20/17.5 + 20/1365) that is 1.89 mV at the input. The offset bench reads
+  1.92 mV sigma over its 16 samples at tt with integ1 extracted (from -2.84 to +4.19 mV, CI run below), 4% under
+  the 2 mV limit, so OTA1 is nearly all of it. A larger OTA1 pair and longer NMOS sinks (xm9, xm10) would give
+  margin, at the cost of input capacitance and a redrawn integ1.
 - The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
   the supply during the ramp (startup bench).
 - The flash comparators have about 10 mV of offset sigma by a small hand check of two mismatch draws. Their
