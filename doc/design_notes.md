@@ -381,9 +381,9 @@ Three runs of `.ci/run` on a clean clone, on this machine's 8 cores, carried the
 | second | c747eb9 | gear, xtrtol 3, chgtol 1e-13 | stopped by hand after 'timestep too small' at two half-scale corners |
 | last | 4c4be0d | trapezoidal, xtrtol 3 ("fast") | exit 0 in 73 minutes, SIGNOFF PASS on integ1 and SIGNOFF OPEN on dqdsm, 386 CPU minutes (user time of the whole run) |
 
-Cost of each bench in the last run, as the time from writing a run's deck to its last file, with every core busy (for
-its first 25 minutes two runs of the second CI run were still going beside it, which slowed offset samples 1 to 4
-and the first half-scale polarity by about a quarter):
+Cost of each bench in the last run, as the time from writing a run's deck to its last file, with every core busy.
+For about its first 20 minutes two runs of the second CI run were still going beside it, which slowed offset
+samples 1 to 4 by about a quarter and the first half-scale polarity by about a seventh:
 
 | Bench | Runs | Cycles a run | Minutes a run | Minutes in all | CPU a cycle |
 |---|---|---|---|---|---|
