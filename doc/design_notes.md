@@ -271,6 +271,10 @@ Each item names what failed, why, and what changed.
 
 ## Simulation cost
 
+The design plan ("Dual-quantization CT delta-sigma modulator on SG13G2", section CPU time) budgets 1.8 s of CPU a
+clock cycle, 150 CPU minutes for a whole signoff run of every configuration and 25 minutes for its longest run, so
+that CI lands within 120 minutes on a 2-core machine. This section gives what was measured against it.
+
 ### Where the time goes
 
 The whole modulator has 518 MOS devices on the schematic (the retiming flip-flops, their clock buffer and the Z
