@@ -176,8 +176,8 @@ those findings.
        compared with the strict setting on full-length records. Looser settings cut the iterations by up to 43% in
        short runs, but trapezoidal at xtrtol 7, reltol 1e-3 and a 0.1 pC charge floor each stopped with 'timestep
        too small' in longer runs, and reltol 3e-4 was not carried into a whole run. The budget is still missed
-       (6.2 to 7.3 s a cycle with every core busy, 386 CPU minutes a whole run, 70.5 minutes its longest run, about
-       200 minutes on a 2-core machine), and the miss is recorded with its figures.
+       (5.0 to 5.3 s a cycle with every core busy, 322 CPU minutes a whole run, 56.3 minutes its longest run, about
+       165 minutes on a 2-core machine), and the miss is recorded with its figures.
      - Cost per cycle, per bench, summed CPU and longest run in ``doc/design_notes.md``; CI wall time.
    * - 4
      - settle_ns followed only the bias and the common modes, which track the supply ramp, while the integrators

@@ -25,10 +25,10 @@ d_cosim and Verilator. The first integrator with its tri-level DAC (integ1) is d
 
 ## Results
 
-The rows of the specification below are from a run of `.ci/run` on a clean clone of commit 4c4be0d with an empty
-HOME, on an 8-core machine (73 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF PASS, and `signoff run
-signoff/dqdsm.toml` ended SIGNOFF OPEN, with every failing item on the pending list. That run spent 386 CPU
-minutes, so on a 2-core machine it would take about 200 minutes, past CI's 120; the design notes (simulation cost)
+The rows of the specification below are from a run of `.ci/run` on a clean clone of commit f8aeb6a with an empty
+HOME, on an 8-core machine (59 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF PASS, and `signoff run
+signoff/dqdsm.toml` ended SIGNOFF OPEN, with every failing item on the pending list. That run spent 322 CPU
+minutes, so on a 2-core machine it would take about 165 minutes, past CI's 120; the design notes (simulation cost)
 give each bench's cost and what would close the budget. integ1 (OTA1 with the tri-level DAC) is drawn, and every
 bench that holds it simulates its extracted layout: Magic's netlist, in `signoff/dqdsm.toml` with its identical
 parallel fingers merged (`scripts/merge_fingers.py`, exact, see the design notes). Every other block is simulated

@@ -257,7 +257,7 @@ Each item names what failed, why, and what changed.
 - To halve the cost of the DC benches we tried reltol 1e-3. It gave the same codes as 1e-4 in a 20-cycle run at tt,
   but the halfscale run at ff_hot stopped with "timestep too small" at 4.4 us. Every bench is back at reltol 1e-4.
 - The first CI run with integ1 drawn did not finish within CI's 120 minutes: with Magic's netlist and the strict
-  setting the sine run alone needed about 140 CPU minutes at 12.7 s a cycle. The finger merge and the integration
+  setting the sine run alone would take about 140 CPU minutes at 12.7 s a cycle. The finger merge and the integration
   setting of the simulation cost section below are the fix.
 - The dac_tri bench aborted at every corner once KLU was taken for every bench, because KLU cannot add the matrix
   entries that a `.nodeset` needs ("KLU mode cannot create a new element"). The bench had not been run between that
@@ -293,7 +293,7 @@ whose four terminals are one net. The kit's subcircuit passes m to the PSP model
 device carries exactly the current and charge of its fingers; end fingers with their own diffusion stay devices
 of their own. integ1 goes from 330 MOS to 181 (8 dummies dropped), the modulator from 681 to 532. signoff takes
 this netlist as the project's extraction of integ1 in `signoff/dqdsm.toml` and checks on every use that it matches
-the schematic; `signoff/integ1.toml` keeps Magic's own netlist. In the last CI run below, the ota1_loop bench of
+the schematic; `signoff/integ1.toml` keeps Magic's own netlist. In the CI runs below, the ota1_loop bench of
 the two configurations gave the same phase margins, common-mode margins, gains and offsets at every corner and both
 temperatures to six digits (for example 69.2836 and 50.8793 deg at ff_hot, -20 C), and a 20-cycle copy of the sine
 bench gave the same codes with 25,361 Newton iterations against 25,115, in 93 s against 126 s run side by side.
@@ -350,7 +350,7 @@ samples with 75% of the iterations of "fast", and was taken for the second CI ru
 half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
 voltage past its vmax on a resistor segment, a sign that Newton left the circuit's range at a step that the looser
 test allowed. So the floor is rejected, and the benches run "fast": trapezoidal at xtrtol 3 with ngspice's default
-floor, which has not stopped in any run of the comparison below or of the last CI run.
+floor, which has not stopped in any run of the comparison below or of the last two CI runs.
 
 The comparison of settings on full-length records, at every corner each bench runs at:
 
@@ -367,7 +367,7 @@ The comparison of settings on full-length records, at every corner each bench ru
 
 The schematic columns are from `make settings` runs on the schematic earlier in this work, each pair of settings
 side by side on the same circuit; the extracted column is from `make settings` on the drawn view with the merged
-integ1, and its sine at 0 uV and ff_hot half-scale figures are the last CI run's. The strict and "fast" sine
+integ1, and its sine at 0 uV and ff_hot half-scale figures are the CI runs'. The strict and "fast" sine
 records did not run on the same view, so they compare only as sets within the spread of one record (about 6 dB
 with the trajectory). On
 the same schematic the half-scale means of the two settings agree within 0.06 %FS (two of 256 codes moving by one
@@ -377,34 +377,33 @@ means by up to 0.22 %FS from the strict schematic figures (ff_hot, +half scale),
 
 ### Cost of a whole signoff run
 
-Three runs of `.ci/run` on a clean clone, on this machine's 8 cores, carried the merge and the settings above:
+Four runs of `.ci/run` on a clean clone, on this machine's 8 cores, carried the merge and the settings above:
 
 | Run | Commit | Setting | Ended |
 |---|---|---|---|
 | first | d18c72d | trapezoidal, xtrtol 3, chgtol 1e-13 | exit 2 after 52 minutes: 'timestep too small' in half-scale, offset and start-up runs, the dac_tri bench aborted, the Miller fault gave an error |
 | second | c747eb9 | gear, xtrtol 3, chgtol 1e-13 | stopped by hand after 'timestep too small' at two half-scale corners |
-| last | 4c4be0d | trapezoidal, xtrtol 3 ("fast") | exit 0 in 73 minutes, SIGNOFF PASS on integ1 and SIGNOFF OPEN on dqdsm, 386 CPU minutes (user time of the whole run) |
+| third | 4c4be0d | trapezoidal, xtrtol 3 ("fast") | exit 0 in 73 minutes, 386 CPU minutes, with two runs of the second beside it for about its first 20 minutes |
+| last | f8aeb6a | the same | exit 0 in 59 minutes, SIGNOFF PASS on integ1 and SIGNOFF OPEN on dqdsm, 322 CPU minutes (user time of the whole run), the same figures and sine codes as the third |
 
-Cost of each bench in the last run, as the time from writing a run's deck to its last file, with every core busy.
-For about its first 20 minutes two runs of the second CI run were still going beside it, which slowed offset
-samples 1 to 4 by about a quarter and the first half-scale polarity by about a seventh:
+Cost of each bench in the last run, as the time from writing a run's deck to its last file, with every core busy:
 
 | Bench | Runs | Cycles a run | Minutes a run | Minutes in all | CPU a cycle |
 |---|---|---|---|---|---|
-| sine | 1 | 660 | 70.5 | 70.5 | 6.4 s |
-| halfscale | 3 corners x 2 polarities | 276 | 28.4 to 33.8 | 185.5 | 6.2 to 7.3 s |
-| offset | 16 samples | 74 | 6.9 to 10.5 | 131.2 | 5.6 to 8.5 s |
-| startup | 3 | 80 | 5.6 to 6.4 | 18.4 | 4.2 to 4.8 s |
-| ota1_loop, ota2_loop, dac_tri | 15 | | 0.3 to 0.8 | 7.0 | |
+| sine | 1 | 660 | 56.3 | 56.3 | 5.1 s |
+| halfscale | 3 corners x 2 polarities | 276 | 23.1 to 24.6 | 142.5 | 5.0 to 5.3 s |
+| offset | 16 samples | 74 | 5.2 to 6.7 | 93.2 | 4.2 to 5.4 s |
+| startup | 3 | 80 | 4.5 to 5.6 | 14.9 | 3.4 to 4.2 s |
+| ota1_loop, ota2_loop, dac_tri | 15 | | 0.3 to 0.8 | 6.3 | |
 | integ1 configuration (drc, lvs, pex, ota1_loop at 6 points, the layout fault) | | | | about 6 | |
 
-A cycle costs 6.2 to 7.3 s of CPU with all 8 cores busy, and 4.5 to 5.1 s in the 20-cycle copies with fewer runs
+A cycle costs 5.0 to 5.3 s of CPU with all 8 cores busy, and 4.5 to 5.1 s in the 20-cycle copies with fewer runs
 beside them, against the budget of 1.8 s; before the merge it was 8.2 s with Magic's netlist and "fast", and
-12.7 s with the strict setting, in short copies (table below). The summed CPU of the whole run was 386 minutes
-against the budget of 150, and the longest run (the sine) 70.5 minutes against 25. The run took 73 minutes of wall
+12.7 s with the strict setting, in short copies (table below). The summed CPU of the whole run was 322 minutes
+against the budget of 150, and the longest run (the sine) 56.3 minutes against 25. The run took 59 minutes of wall
 time on 8 cores, within CI's 120-minute limit, where the first CI run of the drawn integ1 (Magic's netlist, strict
-setting) had not finished in 120. On a 2-core machine the same work would take about 200 minutes, so CI does not
-land there: that miss stands, with the figures above.
+setting) had not finished in 120. On a 2-core machine the same work would take about 165 minutes, so CI does not
+land there: that miss stands, with the figures above, and is on the pending list as cpu_budget.
 
 | Circuit and setting, short copies of the sine bench |  CPU a cycle | Accepted timepoints a cycle |
 |---|---|---|
