@@ -346,8 +346,8 @@ small' in 5 of 16 offset samples, at all three half-scale corners, in the start-
 full sine records of `make settings`; where it ran, its sine record read 67.1 dB with an OTA2 swing of 268 mV,
 against 214 to 224 mV in the three "fast" records. Trapezoidal at xtrtol 7 without the floor, and gear at
 xtrtol 7 with it, each stopped on one of the two offset samples above. Gear at xtrtol 3 with the floor ran both
-samples with 75% of the iterations of "fast", and was taken for the second CI run, which stopped with 'timestep too small' at the tt and ss_cold
-half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
+samples with 75% of the iterations of "fast", and was taken for the second CI run, which stopped with 'timestep
+too small' at the tt and ss_cold half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
 voltage past its vmax on a resistor segment, a sign that Newton left the circuit's range at a step that the looser
 test allowed. So the floor is rejected, and the benches run "fast": trapezoidal at xtrtol 3 with ngspice's default
 floor, which has not stopped in any run of the comparison below or of the last two CI runs.
