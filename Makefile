@@ -6,9 +6,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim model layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings clean
 
-all: cosim layout extract
+all: cosim model layout extract
 
 cosim: $(COSIM)
 
@@ -18,6 +18,19 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen ../../rtl/dq_requant_cosim.v ../../rtl/dq_requant.sv > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f $@
+
+# REAL-NUMBER MODEL
+# Verilator runs the model with the requantizer RTL itself inside it.
+MODEL := build/model/Vmodel_tb
+MODEL_SOURCES := model/model_tb.sv model/dqdsm_model.sv rtl/dq_requant.sv
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -j 2 --top-module model_tb -Mdir build/model $(MODEL_SOURCES) \
+		> build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	test -x $@
 
 layout:
 	mkdir -p build/layout

@@ -1,4 +1,4 @@
-"""Figures of a modulator output record: SNDR, plain mean and sinc2-weighted mean."""
+"""Figures of a modulator output record: SNDR, SFDR, plain mean and sinc2-weighted mean."""
 import numpy as np
 
 DC_BINS = 2          # Hann main lobe of DC
@@ -34,6 +34,25 @@ def sndr_db(codes, signal_bin, band_bins):
     if noise <= 0 or signal <= 0:
         raise ValueError("record has no signal or no noise in band")
     return 10 * np.log10(signal / noise)
+
+
+def sfdr_db(codes, signal_bin, band_bins):
+    """Tone over the largest other in-band component, each summed over its Hann main lobe.
+
+    A spur's lobe must clear DC's and the tone's, so candidate centres start one bin past DC's
+    lobe and stay two bins or more from the tone.
+    """
+    power = spectrum(codes)
+    if not DC_BINS + SIDE_BINS <= signal_bin <= band_bins - SIDE_BINS - 1:
+        raise ValueError(f"tone bin {signal_bin} does not sit inside band 0..{band_bins}")
+    if band_bins + SIDE_BINS >= power.size:
+        raise ValueError(f"band of {band_bins} bins exceeds the record")
+    signal = power[signal_bin - SIDE_BINS:signal_bin + SIDE_BINS + 1].sum()
+    centres = [k for k in range(DC_BINS + SIDE_BINS, band_bins + 1) if abs(k - signal_bin) > 2 * SIDE_BINS]
+    spur = max(power[k - SIDE_BINS:k + SIDE_BINS + 1].sum() for k in centres)
+    if spur <= 0 or signal <= 0:
+        raise ValueError("record has no signal or no spur in band")
+    return 10 * np.log10(signal / spur)
 
 
 def plain_mean(codes):
