@@ -145,3 +145,14 @@ def test_rc_scale_moves_the_loop(model):
     fast = run_model.run(IDEAL, codes=4096, rc_scale=0.81, model=model)
     # smaller RC products give a larger quantizer input
     assert fast["peak_y"] > 1.2 * nominal["peak_y"]
+
+
+@pytest.mark.parametrize("charge", [1e-15, -1e-15])
+def test_transition_charge_acts_as_input_current(model, tmp_path, charge):
+    path = write_variant(tmp_path, lambda lines: [
+        f"{line.split()[0]} {charge}" if line.startswith("q_out_") else line for line in lines])
+    mean = run_model.run(path, codes=8192, amplitude_dbfs=None, model=model)["mean_code"]
+    values = run_model.read_parameters(NOMINAL)
+    # one charge a cycle is an input of q f_clk / g_in, and code 7 stands for 0.5 V
+    expected = charge * values["f_clk"] / values["g_in"] / 0.5
+    assert mean == pytest.approx(expected, rel=0.15)
