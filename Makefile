@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim layout extract layout-plot selfcheck logic logic-flow pytest signoff test spectrum crossed settings clean
 
 all: cosim layout extract
 
@@ -45,6 +45,15 @@ selfcheck: build/selfcheck/requant
 	grep -q "requantizer self-check: 1 passed, 0 failed" build/selfcheck/requant.log
 	vvp -n $< +case=tests/cases/requant_garbled_codes.txt | grep -q "0 passed, 1 failed (no odd flash code"
 	vvp -n $< +case=tests/cases/missing_codes.txt | grep -q "0 passed, 1 failed (cannot open"
+
+# REQUANTIZER LOGIC
+# The bench and the reset test take about a minute, the flow about three.
+logic:
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_reset.py
+
+logic-flow:
+	$(PYTHON) scripts/logic_flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

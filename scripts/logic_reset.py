@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""Reset test of the requantizer in Icarus."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_reset")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    binary = work / "requant_reset"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl" / "dq_requant.sv"),
+                            str(ROOT / "tests" / "rtl" / "requant_reset.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        print(build.stdout + build.stderr)
+        raise SystemExit(f"iverilog failed with exit {build.returncode}")
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=work, capture_output=True, text=True)
+    (work / "reset.log").write_text(result.stdout + result.stderr)
+    print(result.stdout + result.stderr, end="")
+    if result.returncode != 0 or not re.search(r"^unknowns = \d+$", result.stdout, re.M):
+        raise SystemExit(f"the reset test ended without its count (exit {result.returncode})")
+
+
+if __name__ == "__main__":
+    main()
