@@ -11,6 +11,17 @@ CYCLES = 10_000_000
 SEED = 1
 
 
+def bench_failures(text, cycles=CYCLES):
+    """Failed cycles from the bench's log, which must have checked every cycle."""
+    counted = re.search(r"^cycles (\d+) ", text, re.M)
+    failures = re.search(r"^failures = (\d+)$", text, re.M)
+    if not counted or not failures:
+        raise ValueError("the bench gave no count of its cycles and failures")
+    if int(counted.group(1)) != cycles:
+        raise ValueError(f"the bench checked {counted.group(1)} cycles and not {cycles}")
+    return int(failures.group(1))
+
+
 def run(command, work, log_name):
     with open(work / log_name, "w") as log:
         status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
@@ -38,11 +49,11 @@ def main():
                work, "bench.log")
     lines = [line for line in text.splitlines() if line.startswith(("FAIL", "cycles "))]
     print("\n".join(lines))
-    counted = re.search(r"^cycles (\d+) ", text, re.M)
-    failures = re.search(r"^failures = (\d+)$", text, re.M)
-    if not counted or not failures or int(counted.group(1)) != CYCLES:
-        raise SystemExit(f"the bench did not report {CYCLES} checked cycles and its failures, see {work / 'bench.log'}")
-    print(f"failures = {failures.group(1)}")
+    try:
+        failures = bench_failures(text)
+    except ValueError as error:
+        raise SystemExit(f"{work / 'bench.log'}: {error}")
+    print(f"failures = {failures}")
 
 
 if __name__ == "__main__":

@@ -74,7 +74,7 @@ module requant_bench;
     ref_a = a;
   endtask
 
-  // failed cycles, each with every check that it failed
+  // A cycle counts once however many of its checks fail.
   bit cycle_failed;
 
   task automatic fail(input string what);
