@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole modulator at plus and minus half scale: error of the mean of 256 codes."""
+"""Whole modulator at plus and minus half scale: error of the mean of 256 codes, and the model's mean beside it."""
 import argparse
 import os
 import subprocess
@@ -10,11 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from scripts.code_record import flash_codes, read_wrdata  # noqa: E402
 from scripts.dsm_metrics import plain_mean  # noqa: E402
+from scripts.model_bench import characterize  # noqa: E402
+from model.run_model import run  # noqa: E402
 
 SETTLE = 20
 RECORD = 256
 HALF_SCALE_V = 0.25
 STOP = "8.66u"          # past the 276th rising edge and its CODE sample
+MODEL_RECORD = 2 ** 14   # the model's mean, long enough that its own shaped noise is negligible
 
 
 def deck_text(vin_dc, options="", control=""):
@@ -73,12 +76,26 @@ def main():
     parser.add_argument("--options", default="method=trap", help=".options line of the integration setting")
     parser.add_argument("--control", default="set xtrtol=3", help="first line of the .control block, for the same")
     args = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+
+    # MODEL AT THE SAME INPUTS
+    params = characterize(folder)
+    try:
+        model_positive = run(params, codes=MODEL_RECORD, amplitude_dbfs=None, dc=HALF_SCALE_V)["mean_code"]
+        model_negative = run(params, codes=MODEL_RECORD, amplitude_dbfs=None, dc=-HALF_SCALE_V)["mean_code"]
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"halfscale: model failed: {error}")
+
+    # TRANSISTORS
     # one polarity after the other, so the bench holds one core as signoff counts it
     positive = finish(*start(folder, "pos", HALF_SCALE_V, args.options, args.control), HALF_SCALE_V)
     negative = finish(*start(folder, "neg", -HALF_SCALE_V, args.options, args.control), -HALF_SCALE_V)
     print(f"error_pos_pct = {error_pct(positive, 0.5):.4f}")
     print(f"error_neg_pct = {error_pct(negative, -0.5):.4f}")
+    print(f"model_error_pos_pct = {error_pct(model_positive, 0.5):.4f}")
+    print(f"model_error_neg_pct = {error_pct(model_negative, -0.5):.4f}")
+    print(f"model_diff_pos_pct = {error_pct(model_positive, positive):.4f}")
+    print(f"model_diff_neg_pct = {error_pct(model_negative, negative):.4f}")
 
 
 if __name__ == "__main__":
