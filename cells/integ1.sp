@@ -36,8 +36,8 @@ xrinn13 rinn12 rinn13 VSSA rppd w=2u l=10.84u b=0 ; as xrinp1
 xrinn14 rinn13 SUMN VSSA rppd w=2u l=10.84u b=0 ; as xrinp1
 
 * INTEGRATING CAPACITORS
-xc1p SUMP FBN cap_cmim w=54.5u l=54.5u ; 4.46 pF, Rin C1 = 2.857 Ts for k1 = 1 at 25 mV per unit
-xc1n SUMN FBP cap_cmim w=54.5u l=54.5u ; as xc1p
+xc1p SUMP FBN cap_cmim w=51.7u l=51.7u ; 4.02 pF, 0.9 of k1 = 1 at 25 mV per unit, centres the model's SNDR between ss_cold and ff_hot
+xc1n SUMN FBP cap_cmim w=51.7u l=51.7u ; as xc1p
 
 * RESONATOR
 * From the integ2 output, crossed for negative feedback. 1365k a side puts the NTF zeros

@@ -391,6 +391,7 @@ C1_Y, MILLER_Y, CMFB_Y = 190.0, 166.0, RES_Y + 4.0
 SUM_X = 11.0  # distance of the summing-node risers from the axis
 MILLER_SIDE, MILLER_INNER = 24.15, 61.4  # side, and distance of the inner edge from the axis
 FEED_SIDE, FEED_INNER = 12.0, 13.5
+C1_SIDE = 51.7  # 4.02 pF, inner edges 4.5 um from the axis
 
 for s in (-1, 1):
     left = s < 0
@@ -512,7 +513,7 @@ SENSE_Y = CMFB_Y + 11.0
 FEED_X = FEED_INNER + 0.1  # CMS bar ends on the bottom plates
 for s in (-1, 1):
     left = s < 0
-    cap(X0 - 59 if left else X0 + 4.5, C1_Y, 54.5)
+    cap(X0 - 4.5 - C1_SIDE if left else X0 + 4.5, C1_Y, C1_SIDE)
     cap(place_x(s, MILLER_INNER, MILLER_SIDE), MILLER_Y, MILLER_SIDE)
     cap(place_x(s, FEED_INNER, FEED_SIDE), CMFB_Y, FEED_SIDE)
 
