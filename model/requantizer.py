@@ -7,10 +7,10 @@ THRESHOLD_400 = 1600   # 4 units at the scale of 400
 
 
 class Requantizer:
-    """NTF_D = (1 - z^-1)^2 / (1 - 0.45 z^-1)^2 with exact integer states.
+    """NTF_D = (1 - z^-1)^2 / (1 - 0.35 z^-1)^2 with exact integer states.
 
     A is the running sum of T d - v and B the running sum of A. The tri-level
-    decision quantizes v - 1.1 A[n-1] - 0.3025 B[n-2], scaled by 400 so that
+    decision quantizes v - 1.3 A[n-1] - 0.4225 B[n-2], scaled by 400 so that
     every term is an integer.
     """
 
@@ -26,7 +26,7 @@ class Requantizer:
     def step(self, v):
         if v not in (-7, -5, -3, -1, 1, 3, 5, 7):
             raise ValueError(f"flash code {v} is not odd within +/-7")
-        w400 = 400 * v - 440 * self.a_prev - 121 * self.b_prev2
+        w400 = 400 * v - 520 * self.a_prev - 169 * self.b_prev2
         d = 1 if w400 >= THRESHOLD_400 else (-1 if w400 < -THRESHOLD_400 else 0)
 
         # bound A so that the correction stays in range

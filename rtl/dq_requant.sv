@@ -33,7 +33,7 @@ module dq_requant (
   end
 
   // TRI-LEVEL DECISION
-  // Every term is scaled by 400 so that 1.1 A and 0.3025 B stay exact integers.
+  // Every term is scaled by 400 so that 1.3 A and 0.4225 B stay exact integers.
   logic signed [16:0] w400;
   logic signed [1:0]  d_raw, d;
   logic signed [5:0]  a_raw, a_next;
@@ -46,7 +46,7 @@ module dq_requant (
   assign c_negative = c[5];
 
   always_comb begin
-    w400 = 17'sd400 * 17'(v) - 17'sd440 * 17'(a_prev) - 17'sd121 * 17'(b_prev2);
+    w400 = 17'sd400 * 17'(v) - 17'sd520 * 17'(a_prev) - 17'sd169 * 17'(b_prev2);
     if (w400 >= 17'(THRESHOLD))       d_raw = 2'sd1;
     else if (w400 < -17'(THRESHOLD))  d_raw = -2'sd1;
     else                              d_raw = 2'sd0;

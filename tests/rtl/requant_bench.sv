@@ -52,7 +52,7 @@ module requant_bench;
   // Decision, A and correction of one cycle from the reference state, which moves only in advance_reference.
   task automatic reference_cycle(input int v, output int d, output int a, output int c, output int b);
     int w;
-    w = 400 * v - 440 * ref_a - 121 * ref_b2;
+    w = 400 * v - 520 * ref_a - 169 * ref_b2;
     if (w >= 1600) d = 1;
     else if (w < -1600) d = -1;
     else d = 0;
