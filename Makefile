@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim model layout extract layout-plot selfcheck logic logic-flow pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim model layout extract layout-plot selfcheck logic logic-flow pytest signoff test spectrum model-records crossed settings clean
 
 all: cosim model layout extract
 
@@ -78,6 +78,21 @@ signoff: cosim layout extract
 test: pytest selfcheck signoff
 	@echo "open rows and parts (signoff/pending):"
 	@cat signoff/pending
+
+# MODEL RECORDS, OUTSIDE CI
+# The model bench at each corner writes its parameter file, and the model then runs the records
+# too long for CI on it: SNDR against input level, the overload point, a 10 kHz tone and the
+# spectrum at each corner.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records: $(MODEL) $(COSIM) $(EXTRACTED)
+	mkdir -p build/model_records
+	for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model_records/run.$$corner \
+			> build/model_records/model.$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/model_records.py $(foreach c,$(MODEL_CORNERS),$(c)=build/model_records/run.$(c)/spec/model/$(c)/model.params) \
+		| tee build/model_records/summary.txt
 
 spectrum: cosim extract
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt

@@ -17,7 +17,7 @@ term of the integ2 output, which damps its poles slightly.
 | Element | Value per side |
 |---|---|
 | Rin | 20.0 kOhm, 14 units of 1.43 kOhm |
-| C1 | 4.46 pF |
+| C1 | 4.02 pF, 0.9 of the k1 = 1 value |
 | outer DAC path | 17.5 kOhm, 12 units and the switch |
 | resonator | 1365 kOhm, 8 bars |
 | R12 | 12.91 kOhm |
@@ -39,7 +39,11 @@ switching instants, and every RC product scaled together. These are the behavior
 Both ends lose most of their margin to the same mechanism: the requantization error reaches integ2 through integ1
 with one more RC factor than the correction does, so the cancellation leaks (1 - 1/s) of it at an RC scale s. A
 design point scaled to 0.94 or 0.97 of nominal moved the 0.81 end up and the 1.21 end down by about 1 dB each,
-within one record's spread, so the drawn values stay at nominal.
+within one record's spread, so the drawn values first stayed at nominal. The model, with every block characterized at
+its corner, then read 64.3 dB at ss_cold and 71.7 dB at ff_hot (pole 0.45, 2^15 codes), 0.3 dB above the limit at
+the slow end. The knob that moves the two ends against each other is integ1's RC: scaling C1 alone by 0.9 gave 67.5
+and 68.7 dB there, scaling C2 alone changed neither end by more than 1 dB. C1 is therefore drawn at 4.02 pF, so k1,
+the outer DAC and the resonator weigh 1.11 of their fitted values, and integ1 swings 1.11 times as far.
 
 The DACs switch 0.49 ns (outer, dac_tri bench at tt) and about 0.75 ns (inner and correction, logic delay and
 dac_inner drivers) after the falling edge. Delay differences between the outer path and the other two of 0, 0.36
@@ -59,11 +63,23 @@ corrected check.
 
 ## Requantizer
 
-The decision quantizes 400 v - 440 A[n-1] - 121 B[n-2] against +/-1600, where A is the running sum of 8 d - v and
-B the running sum of A. This is NTF_D = (1 - z^-1)^2 / (1 - 0.45 z^-1)^2 scaled by 400, so every state is an exact
+The decision quantizes 400 v - 520 A[n-1] - 169 B[n-2] against +/-1600, where A is the running sum of 8 d - v and
+B the running sum of A. This is NTF_D = (1 - z^-1)^2 / (1 - 0.35 z^-1)^2 scaled by 400, so every state is an exact
 integer and A cannot drift. A decision that would take A beyond +/-8 is moved one level, which keeps the correction
 c = -(A[n] + A[n-1]) within +/-15 half units. Only B saturates, at +/-127, and the self-check shows that it never
-gets there (peak |B| of 23 over 34,039 cycles of DC, square-wave, sine and review sequences, `make selfcheck`).
+gets there (peak |B| of 26 over 34,039 cycles of DC, square-wave, sine and review sequences, `make selfcheck`).
+
+The pole was first at 0.45, the value that the plan's review took for a requantizer bounded under every overload
+sequence. The model then read 72 dB of SFDR at ss_cold against the specification's 75 dB, and the ideal loop (ideal
+OTAs, no transition charges) read 72.1 dB at 1.21 of nominal RC as well, so no block could buy it back. What leaks
+is the requantization error: it reaches integ2 through integ1 with one more RC factor than the correction does, and
+the pole sets how much of it lies in band. With the pole at 0.35 the same parameter files read 81.4 to 82.0 dB at
+ss_cold and 81.8 to 88.6 dB at tt and ff_hot (three seeds each, C1 of 4.02 pF, one-off model runs with copies of the
+RTL; the section on the model gives the bench figures). 0.40 gave 75.2 to 77.4 dB at ss_cold, 0.30 and 0.25 no more
+than 0.35. B stays bounded with the sharper shaping, because the A bound caps what it integrates: over square waves
+of every period from 2 to 80 and DC at every code (4,000 cycles each), peak |B| is 22, 26 and 28 for poles of 0.45,
+0.35 and 0.30, and the A bound moves a decision 0, 99 and 398 times. Those moves keep the correction exact, since c
+is computed from the A that results.
 
 The state (A and both B registers) is registered on the rising edge, while THERM still holds the last code. OUT_P,
 OUT_Z and OUT_N are combinational from THERM and the state, so they settle early in the high phase and hold until
