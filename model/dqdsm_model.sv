@@ -19,6 +19,7 @@ module dqdsm_model (
   localparam int STATE_N = 0, STATE_Z = 1, STATE_P = 2;
   localparam real PI = 3.14159265358979;
   localparam real TANH_1PCT = 0.1742536;  // tanh(z) / z = 0.99 here
+  localparam real WINDUP = 3.0;           // OTA states held within this many limits, tanh(3) = 0.995
 
   // PARAMETERS
   real par[string];
@@ -232,6 +233,10 @@ module dqdsm_model (
   int  outer_switch_step, inner_switch_step;
   real outer_fraction, inner_fraction;   // part of the switching substep before the switch
 
+  function automatic real clamp(real x, real bound);
+    return x > bound ? bound : (x < -bound ? -bound : x);
+  endfunction
+
   function automatic real output_limit(int k, real x);
     return ota_limit[k] * $tanh(x / ota_limit[k]);
   endfunction
@@ -256,6 +261,11 @@ module dqdsm_model (
            / (1.0 + b + b * m * slope);
     ota_u[k] = ota_u[k] / (1.0 + a) + m * (w - x - slope * (x_next - ota_x[k]));
     ota_x[k] = x_next;
+
+    // An overloaded OTA holds its rail instead of winding up, so recovery from overload
+    // takes as long as the circuit's.
+    ota_u[k] = clamp(ota_u[k], WINDUP * ota_limit[k]);
+    ota_x[k] = clamp(ota_x[k], WINDUP * ota_limit[k]);
   endtask
 
   // DAC PATHS
