@@ -221,3 +221,74 @@ those findings.
        macro's RST_N pin.
      - startup bench (reset held for 1.1 us), dac_tri bench (reset into zero), and the reset test in Icarus once it
        is built.
+
+Fourth review
+-------------
+
+The real-number model, with every block characterized at its corner, led to two changes of the plan: the
+requantizer's NTF_D pole moved from 0.45 to 0.35, and C1 is drawn at 4.02 pF in place of 4.46 pF. Cases A and B are
+the model's readings that led to them. One reviewer who had no part in the change then read the specification, the
+plan, the earlier findings, the RTL, its Python twin and the model, and worked cases 1 to 5 with the twin and about
+330 model runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - With the pole at 0.45 the model read 72 dB of SFDR at ss_cold at -3 dBFS and 150 kHz, against 75 dB, and the
+       ideal loop (ideal OTAs, no transition charges) read 72.1 dB at 1.21 of nominal RC as well.
+     - high
+     - NTF_D = (1 - z^-1)^2 / (1 - 0.35 z^-1)^2, which reads 81.4 to 82.0 dB there with nominal thresholds. The A
+       bound and the exact correction are unchanged.
+     - model and model_mismatch benches; logic_bench against the twin; the self-check's bounds.
+   * - B
+     - With C1 at 4.46 pF the model's SNDR read 64.3 dB at ss_cold and 71.7 dB at ff_hot, 0.3 dB above the limit at
+       the slow end.
+     - high
+     - C1 at 4.02 pF, 0.9 of its fitted value, which reads 69.9 dB at both ends with the new pole.
+     - model bench at every corner; integ1's DRC, LVS and ota1_pm in its own configuration.
+   * - 1
+     - Untrimmed flash offsets break the SFDR row. With 10 mV sigma on the thresholds, 5 of 8 draws read under 75 dB
+       at ss_cold (64.9 to 80.6 dB) and 3 of 8 at tt, and one draw read 63.7 dB of SNDR at ss_cold. 2.5 mV sigma
+       still left 2 of 8 under 75 dB at ss_cold. One comparator 10 mV off costs up to 12 dB, for either pole: the
+       threshold error puts the tone's third harmonic near the band edge, where the NTF suppresses least. The
+       project's behavioral loop check agrees (an 18.75 mV error on one threshold takes its SFDR from 87 to 73 dB).
+     - high
+     - Not fixed. The flash thresholds would need well under 2.5 mV sigma, untrimmed, against the 8 to 16 mV that
+       the flash bench reads. A comparator with four times the input area moved the outer thresholds by about 20%
+       and left the spread as wide. The sfdr row stays on the pending list with its best figure.
+     - model_mismatch at every corner (8 samples, every block's mismatch drawn, the flash's included); ``make
+       flash-mismatch``.
+   * - 2
+     - The model's OTA1 swing is fitted to one point, the 1% compression at 0.19 to 0.25 V, while integ1 peaks at
+       0.35 to 0.49 V with the smaller C1. Halving that swing moved the SFDR at ss_cold from 81.4 to 75.5 dB.
+     - medium
+     - Open. The limit should be fitted to OTA1's compression curve out to about 0.55 V.
+     - sine bench (OTA1 swing at tt on transistors); open points in ``doc/design_notes.md``.
+   * - 3
+     - The integ2 output peaks at 0.37 V at ff_hot (0.39 to 0.43 V at RC 0.81), past OTA2's 1% point and the flash's
+       +/-175 mV range, though that peak includes the Rz step between samples.
+     - low
+     - Open. The model should record y at the sampling instant.
+     - model peak_y; sine bench ota2 swing.
+   * - 4
+     - The model's OTA states wound up to hundreds of volts under overload, so its recovery meant little.
+     - low
+     - Each OTA's states are held within three output limits.
+     - ``tests/test_model.py``; model runs at DC beyond full scale.
+   * - 5
+     - The figures given for the change did not all reproduce: peak abs(B) is 28 over all reachable states, not 26,
+       and the A bound can act at 0.45 as well, in a 15-code sequence.
+     - low
+     - The notes give the exhaustive search's figures and say which sequences the counts come from.
+     - Requantizer section of ``doc/design_notes.md``.
+
+The reviewer found the requantizer bounded at both poles, the A bound silent at -3 dBFS and below, the loop back
+within 1.3 dB 256 cycles after overload, no idle tones at small DC inputs, and the same low-level SNDR at both poles.
+At ss_cold and -6 dBFS the SFDR read 73.2 dB with 0.35 against 77.3 dB with 0.45, under no row.

@@ -76,10 +76,13 @@ is the requantization error: it reaches integ2 through integ1 with one more RC f
 the pole sets how much of it lies in band. With the pole at 0.35 the same parameter files read 81.4 to 82.0 dB at
 ss_cold and 81.8 to 88.6 dB at tt and ff_hot (three seeds each, C1 of 4.02 pF, one-off model runs with copies of the
 RTL; the section on the model gives the bench figures). 0.40 gave 75.2 to 77.4 dB at ss_cold, 0.30 and 0.25 no more
-than 0.35. B stays bounded with the sharper shaping, because the A bound caps what it integrates: over square waves
-of every period from 2 to 80 and DC at every code (4,000 cycles each), peak |B| is 22, 26 and 28 for poles of 0.45,
-0.35 and 0.30, and the A bound moves a decision 0, 99 and 398 times. Those moves keep the correction exact, since c
-is computed from the A that results.
+than 0.35. B stays bounded with the sharper shaping, because the A bound caps what it integrates. An exhaustive search over
+every state reachable from reset under any code sequence (729 states at 0.35, 695 at 0.45, in the review of the
+change) gives |A| of 8, |c| of 15 and |B| of 28 at most at 0.35 (27 at 0.45). Without the A bound both poles run
+away. Over square waves of every period from 2 to 80 and DC at every code (4,000 cycles each from reset, bit-true
+twin), the A bound moved a decision 0, 99 and 398 times for poles of 0.45, 0.35 and 0.30, and it acted in no model
+run at -3 dBFS or below at any corner or RC end. Those moves keep the correction exact, since c is computed from the
+A that results.
 
 The state (A and both B registers) is registered on the rising edge, while THERM still holds the last code. OUT_P,
 OUT_Z and OUT_N are combinational from THERM and the state, so they settle early in the high phase and hold until
