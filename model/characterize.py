@@ -55,7 +55,7 @@ FLASH_SPAN = 0.032
 FLASH_STEPS = 7          # 0.5 mV brackets
 FLASH_LEAD_VALUE = -0.2  # so every test follows an input 50 mV below it
 FLASH_FIRST_RISE = 10e-9
-FLASH_LEAD = 1
+FLASH_LEAD = 2           # the first decision after the operating point reads 1 mV off
 
 
 class CharacterizationError(Exception):
@@ -239,7 +239,9 @@ def swing_at_compression(output, summing, compression=0.01):
     if count < 11 or len(summing) != count:
         raise CharacterizationError("swing: sweep too short")
     middle = count // 2
-    small = np.polyfit(summing[middle - 2:middle + 3], output[middle - 2:middle + 3], 1)[0]
+    # the cubic term of the fit keeps the compression out of the small-signal slope
+    near = slice(middle - 5, middle + 6)
+    small = np.polyfit(summing[near] - summing[middle], output[near], 3)[2]
     if small <= 0:
         raise CharacterizationError("swing: gain at the operating point is not positive")
     peaks = []
