@@ -13,41 +13,9 @@ rclk clksrc clk 50
 xclkbuf clk clkc vdda 0 clkbuf
 
 * INPUT
-* Each window ramps 1 mV per cycle through one threshold, from 10 mV below to 10 mV above,
-* and the last eight cycles toggle +/-2 mV around zero for the resolve time.
-vdiff vd 0 pwl(
-+ 0.000n 0.00000
-+ 56.825n 0.00000
-+ 56.925n -0.16050
-+ 713.075n -0.13950
-+ 713.175n -0.11050
-+ 1369.325n -0.08950
-+ 1369.425n -0.06050
-+ 2025.575n -0.03950
-+ 2025.675n -0.01050
-+ 2681.825n 0.01050
-+ 2681.925n 0.03950
-+ 3338.075n 0.06050
-+ 3338.175n 0.08950
-+ 3994.325n 0.11050
-+ 3994.425n 0.13950
-+ 4650.575n 0.16050
-+ 4650.675n -0.00200
-+ 4681.825n -0.00200
-+ 4681.925n 0.00200
-+ 4713.075n 0.00200
-+ 4713.175n -0.00200
-+ 4744.325n -0.00200
-+ 4744.425n 0.00200
-+ 4775.575n 0.00200
-+ 4775.675n -0.00200
-+ 4806.825n -0.00200
-+ 4806.925n 0.00200
-+ 4838.075n 0.00200
-+ 4838.175n -0.00200
-+ 4869.325n -0.00200
-+ 4869.425n 0.00200
-+ 4916.250n 0.00200 )
+* The control block writes one value a cycle into the PWL before each run. A value is
+* applied mid-way through the low phase before the edge that samples it.
+vdiff vd 0 pwl(0 0 1n 0)
 binp inps 0 v = v(vcm) + 0.5*v(vd)
 binn inns 0 v = v(vcm) - 0.5*v(vd)
 rinp inps inp 1k ; OTA2 output
@@ -65,92 +33,223 @@ cl6 t6 0 10f
 
 .control
 save vdda clk t0 t1 t2 t3 t4 t5 t6 i(vdd) i(vrefp)
-tran 0.25n 4916n 0 1n
+let ts = 31.25n
+let tfirst = 10.05n
+let fail = 0
 
-let vsup = v(vdda)[0]
-let half = 0.5*vsup
-let vhigh = 0.9*vsup
-let vlow = 0.1*vsup
-
-* POWER
-let isup = 0
-meas tran isup avg i(vdd) from=20n to=4900n > /dev/null
-let power = -1e6*vsup*isup
-echo "power_uw = $&power"
-let iladder = 0
-meas tran iladder avg i(vrefp) from=20n to=4900n > /dev/null
-let ladder = -1e6*iladder
-echo "ladder_ua = $&ladder"
-
-* RESOLVE TIME, T3 AT +/-2 MV
+* Vectors made after a run belong to its plot and are gone after the next run, so every
+* one that must last is made here, in the constants plot.
+let thresholds = vector(7)
+let worst = 0
+let power = 0
+let ladder = 0
+let tstop = 0
+let centre = 0
+let uplow = 0
+let uphigh = 0
+let downlow = 0
+let downhigh = 0
+let round = 0
 let resolve = 0
-let n = 149
-let up = 0
-while n lt 157
-  let tedge = 10e-9 + n*31.25e-9
-  let tcross = 0
-  if up gt 0.5
-    meas tran tcross when v(t3)=$&vhigh rise=1 td=$&tedge > /dev/null
-  else
-    meas tran tcross when v(t3)=$&vlow fall=1 td=$&tedge > /dev/null
-  end
-  let delay = tcross - tedge
-  if delay lt 0
-    let delay = 1
-  end
-  if delay gt resolve
-    let resolve = delay
-  end
-  let up = 1 - up
-  let n = n + 1
-end
-let resolve = 1e9*resolve
-echo "resolve_ns = $&resolve"
+let hysteresis = 0
 
 * THRESHOLDS
-* Every output is read 5 ns after the rising edge and again just before the next one.
-* The ramp places threshold k at 10.5 mV above its nominal value less the count of ones.
-linearize vdda t0 t1 t2 t3 t4 t5 t6
-let half = 0.5*vdda[0]
-let worst = 0
+* Every threshold is bisected from its nominal value +/-32 mV to a 0.5 mV bracket, seven
+* runs that test one value of each threshold. A run holds -200 mV for two cycles, then
+* tests threshold 0 to 6 in turn, so every test follows an input 50 mV below it. Each
+* output is read 5 ns after the rising edge and again just before the next one.
+let low = vector(7)
+let high = vector(7)
+let k = 0
+while k lt 7
+  let low[k] = -0.182 + 0.05*k
+  let high[k] = low[k] + 0.064
+  let k = k + 1
+end
+let cycles = 9
+let values = vector(cycles)
+let pts = vector(4*cycles - 2)
 let unstable = 0
 let wrong = 0
-foreach m 0 1 2 3 4 5 6
-  let output = t$m
-  let ones = 0
-  let k = 0
-  while k lt 7
-    let j = 0
-    while j lt 21
-      let n = 2 + 21*k + j
-      let early = 40 + 125*n + 20
-      let late = 40 + 125*n + 123
-      let first = output[$&early] gt half
-      let second = output[$&late] gt half
-      if first ne second
+let step = 0
+while step lt 7
+  let c = 0
+  while c lt cycles
+    let values[c] = -0.2
+    if c gt 1
+      let values[c] = (low[c - 2] + high[c - 2])/2
+    end
+    let c = c + 1
+  end
+  let pts[0] = 0
+  let pts[1] = values[0]
+  let c = 1
+  while c lt cycles
+    let tc = tfirst + c*ts - ts/2
+    let pts[4*c - 2] = tc
+    let pts[4*c - 1] = values[c - 1]
+    let pts[4*c] = tc + 100p
+    let pts[4*c + 1] = values[c]
+    let c = c + 1
+  end
+  alter @vdiff[pwl] = pts
+  let tstop = tfirst + cycles*ts
+  tran 0.25n $&tstop 0 1n
+  let half = 0.5*vdda[0]
+  foreach m 0 1 2 3 4 5 6
+    let c = 2
+    while c lt cycles
+      let early = tfirst + c*ts + 5n
+      let late = tfirst + (c + 1)*ts - 0.5n
+      let first = -1
+      let second = -1
+      meas tran first find v(t$m) at=$&early > /dev/null
+      meas tran second find v(t$m) at=$&late > /dev/null
+      if first lt 0 or second lt 0
+        echo "ERROR: output $m not read in cycle $&c"
+        let fail = 1
+      end
+      let one = first gt half
+      if one ne (second gt half)
         let unstable = unstable + 1
       end
-      if k eq $m
-        let ones = ones + first
+      let tested = c - 2
+      if tested eq $m
+        if one
+          let high[tested] = values[c]
+        else
+          let low[tested] = values[c]
+        end
       else
-        let expect = $m lt k
-        if first ne expect
+        if one ne ($m lt tested)
           let wrong = wrong + 1
         end
       end
-      let j = j + 1
+      let c = c + 1
     end
-    let k = k + 1
   end
-  let threshold = -150 + 50*$m + 10.5 - ones
-  echo "thr_mv_t$m = $&threshold"
-  let error = abs(threshold + 150 - 50*$m)
+  let step = step + 1
+end
+let thresholds = 500*(low + high)
+foreach m 0 1 2 3 4 5 6
+  if low[$m] le -0.182 + 0.05*$m or high[$m] ge -0.118 + 0.05*$m
+    echo "ERROR: threshold $m lies outside its search range"
+    let fail = 1
+  end
+  let error = abs(thresholds[$m] + 150 - 50*$m)
   if error gt worst
     let worst = error
   end
 end
-echo "threshold_error_mv = $&worst"
-echo "unstable_count = $&unstable"
-echo "wrong_count = $&wrong"
+
+* POWER
+* Over the last run of the search, past its first edge
+let isup = 0
+meas tran isup avg i(vdd) from=20n to=$&tstop > /dev/null
+let power = -1e6*vdda[0]*isup
+let iladder = 0
+meas tran iladder avg i(vrefp) from=20n to=$&tstop > /dev/null
+let ladder = -1e6*iladder
+
+* RESOLVE TIME, T3 AT 0.1 MV OF OVERDRIVE
+* The comparator remembers its last input by up to a few mV, so its threshold is bracketed
+* to 0.05 mV twice: rising, after an input 50 mV below, and falling, after one 50 mV above.
+* A run is -50 mV twice, the rising test, +50 mV and the falling test. The resolve time is
+* the later of the rising output's 90% and the falling output's 10% crossing, each taken
+* from the sampling edge with the input 0.1 mV past the far end of its bracket.
+let centre = (low[3] + high[3])/2
+let uplow = low[3]
+let uphigh = high[3]
+let downlow = centre - 0.003
+let downhigh = centre + 0.003
+let cycles = 5
+let values = vector(cycles)
+let pts = vector(4*cycles - 2)
+let tstop = tfirst + cycles*ts
+while round lt 8
+  let values[0] = centre - 0.05
+  let values[1] = centre - 0.05
+  let values[2] = (uplow + uphigh)/2
+  let values[3] = centre + 0.05
+  let values[4] = (downlow + downhigh)/2
+  if round eq 7
+    let values[2] = uphigh + 0.1m
+    let values[4] = downlow - 0.1m
+  end
+  let pts[0] = 0
+  let pts[1] = values[0]
+  let c = 1
+  while c lt cycles
+    let tc = tfirst + c*ts - ts/2
+    let pts[4*c - 2] = tc
+    let pts[4*c - 1] = values[c - 1]
+    let pts[4*c] = tc + 100p
+    let pts[4*c + 1] = values[c]
+    let c = c + 1
+  end
+  alter @vdiff[pwl] = pts
+  tran 0.25n $&tstop 0 1n
+  let half = 0.5*vdda[0]
+  let upread = -1
+  let downread = -1
+  let tup = tfirst + 3*ts - 0.5n
+  let tdown = tfirst + 5*ts - 0.5n
+  meas tran upread find v(t3) at=$&tup > /dev/null
+  meas tran downread find v(t3) at=$&tdown > /dev/null
+  if upread lt 0 or downread lt 0
+    echo "ERROR: t3 not read in the resolve search"
+    let fail = 1
+  end
+  if round lt 7
+    if upread gt half
+      let uphigh = values[2]
+    else
+      let uplow = values[2]
+    end
+    if downread gt half
+      let downhigh = values[4]
+    else
+      let downlow = values[4]
+    end
+  end
+  let round = round + 1
+end
+if downlow le centre - 0.003 or downhigh ge centre + 0.003
+  echo "ERROR: the falling threshold of t3 lies outside its search range"
+  let fail = 1
+end
+let vhigh = 0.9*vdda[0]
+let vlow = 0.1*vdda[0]
+let edgeup = tfirst + 2*ts
+let edgedown = tfirst + 4*ts
+let crossup = 0
+let crossdown = 0
+meas tran crossup when v(t3)=$&vhigh rise=1 td=$&edgeup > /dev/null
+meas tran crossdown when v(t3)=$&vlow fall=1 td=$&edgedown > /dev/null
+let delayup = crossup - edgeup
+let delaydown = crossdown - edgedown
+if delayup le 0 or delayup gt ts or delaydown le 0 or delaydown gt ts
+  echo "ERROR: t3 did not resolve at 0.1 mV of overdrive"
+  let fail = 1
+end
+let resolve = 1e9*delayup
+if delaydown gt delayup
+  let resolve = 1e9*delaydown
+end
+let hysteresis = 1000*((uplow + uphigh) - (downlow + downhigh))/2
+
+if fail eq 0
+  foreach m 0 1 2 3 4 5 6
+    let threshold = thresholds[$m]
+    echo "thr_mv_t$m = $&threshold"
+  end
+  echo "threshold_error_mv = $&worst"
+  echo "power_uw = $&power"
+  echo "ladder_ua = $&ladder"
+  echo "resolve_ns = $&resolve"
+  echo "hysteresis_mv_t3 = $&hysteresis"
+  echo "unstable_count = $&unstable"
+  echo "wrong_count = $&wrong"
+end
 .endc
 .end

@@ -427,14 +427,11 @@ def noise_groups(devices):
 
 # DECKS
 
-def header_lines(title, sparse=False, source_stepping=True):
+def header_lines(title, sparse=False):
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}"]
     if sparse:
         # KLU breaks .noise
         lines.append(".options sparse")
-    if source_stepping:
-        # Gmin stepping takes three times as long as source stepping on this circuit.
-        lines.append(".options gminsteps=0")
     lines += [f".include {os.environ['SIGNOFF_NETLIST']}",
               f".include {ROOT / 'cells' / 'integ2.sp'}",
               f".include {ROOT / 'cells' / 'flash.sp'}"]
@@ -502,6 +499,11 @@ def fixture(forced=None, rref=R_REF, vin=0.0, clock="vclk clk_src 0 0", reset="v
             f"vinn inn_src 0 {vg1 - drop:.9f}", "rinn inn_src inn 50",
             f"vresp resp 0 {vg1 + drop:.9f}", f"vresn resn 0 {vg1 - drop:.9f}",
             f"v12p x2p 0 {vg2 + drop:.9f}", f"v12n x2n 0 {vg2 - drop:.9f}",
+            "* OTA OUTPUTS HELD NEAR VCM",
+            "* With their inputs held, the OTAs would sit at their rails, where no stepping finds",
+            "* the initial point at ss_cold.",
+            f"vhold hold 0 {VCM}",
+            "rhold1p x1p hold 100", "rhold1n x1n hold 100", "rhold2p yp hold 100", "rhold2n yn hold 100",
         ]
     lines += [
         "* MODULATOR, ANALOG PART",
@@ -524,6 +526,8 @@ def fixture(forced=None, rref=R_REF, vin=0.0, clock="vclk clk_src 0 0", reset="v
 
 
 SERVO_GAIN = 20.0 / 1365.0   # Rin over the resonator, only to hold integ2 off its rails
+SERVO_ROUNDS = 6
+SERVO_TOLERANCE = 3e-3
 
 LOOP_FIGURES = ("vg1", "vg2", "vin_servo", "x1_op", "y_op", "vs1_op", "vs2_op")
 
@@ -537,18 +541,24 @@ def loop_deck(sweep_x1=24e-6, sweep_vin=9e-3):
         "set wr_singlescale", "set wr_vecnames",
         "* OPERATING POINT",
         "* integ2 holds the OTA1 offset times the resonator's gain, so the input takes it off.",
+        "* At DC the resonator balances the input, y = vin Rres/Rin, so integ2 holds the OTA1",
+        "* offset times that gain. The input takes the offset off, in a round or two.",
         "let vin = 0",
-        "let k = 0",
-        "while k lt 2",
+        "let ydiff = 1",
+        "let round = 0",
+        f"while round lt {SERVO_ROUNDS}",
         "  op",
-        f"  let vin = vin + (v(yp) - v(yn))*{SERVO_GAIN:.6f}",
+        "  let ydiff = v(yp) - v(yn)",
+        f"  if abs(ydiff) lt {SERVO_TOLERANCE}",
+        "    break",
+        "  end",
+        f"  let vin = vin - ydiff*{SERVO_GAIN:.6f}",
         f"  let vplus = {VCM} + vin/2",
         f"  let vminus = {VCM} - vin/2",
         "  alter @vinp[dc] = $&vplus",
         "  alter @vinn[dc] = $&vminus",
-        "  let k = k + 1",
+        "  let round = round + 1",
         "end",
-        "op",
         "let vg1 = (v(xi1.sump) + v(xi1.sumn))/2",
         "let vg2 = (v(xi2.sump) + v(xi2.sumn))/2",
         "let x1_op = v(x1p) - v(x1n)",
@@ -558,7 +568,7 @@ def loop_deck(sweep_x1=24e-6, sweep_vin=9e-3):
         "echo \"vg1 = $&vg1\"", "echo \"vg2 = $&vg2\"", "echo \"vin_servo = $&vin\"",
         "echo \"x1_op = $&x1_op\"", "echo \"y_op = $&y_op\"",
         "echo \"vs1_op = $&vs1_op\"", "echo \"vs2_op = $&vs2_op\"",
-        "* AC, INPUT ON INP",
+        "* AC, DIFFERENTIAL INPUT",
         "ac dec 20 1 10g",
     ]
     vectors = {
@@ -575,8 +585,6 @@ def loop_deck(sweep_x1=24e-6, sweep_vin=9e-3):
     lines.append("wrdata ac.txt " + " ".join(names))
     lines += [
         "* OTA1 SWEPT BY A CURRENT INTO INTEG2",
-        "* The sweeps start off the operating point, where source stepping alone fails.",
-        "option gminsteps=1",
         f"dc iinj {-sweep_x1:.6g} {sweep_x1:.6g} {sweep_x1 / 30:.6g}",
         "let x1 = v(x1p) - v(x1n)", "let vs1 = v(xi1.sump) - v(xi1.sumn)",
         "wrdata dc_ota1.txt x1 vs1",
@@ -674,6 +682,20 @@ def path_values(columns, configurations, vg2):
     return values
 
 
+def reset_state(supply, netlist_text):
+    """Initial conditions of the outer element's flip-flops in reset with the clock low, named
+    as in the extracted netlist or in the schematic, whichever the netlist holds."""
+    flat = "xdac_xffp_a" in netlist_text.lower()
+    levels = {"clkb": supply, "clki": 0.0}
+    for flop, output in (("xffp", "p"), ("xffz", "z"), ("xffn", "n")):
+        levels.update({f"{flop}.{node}": level for node, level in
+                       (("a", 0.0), ("b", supply), ("c", 0.0), ("s", 0.0), ("sb", supply),
+                        ("align", 0.0), ("alignb", supply))})
+        levels.update({f"{output}q": 0.0, f"{output}qb": supply})
+    names = {node: ("xi1.xdac_" + node.replace(".", "_")) if flat else f"xi1.xdac.{node}" for node in levels}
+    return [f".ic v({names[node]})={level:g}" for node, level in levels.items()]
+
+
 def transient_times():
     rises = FIRST_RISE + np.arange(len(OUTER_SEQUENCE) + 1) * PERIOD
     return rises, rises + PERIOD / 2
@@ -691,13 +713,13 @@ def transient_deck(vg1, vg2):
     sources = [f"vo{name} o{name} 0 {pwl(stepped(supply if OUTER_SEQUENCE[0] == name else 0.0, outer_changes[name][1:]))}"
                for name in "pzn"]
     sources.append(f"vt0 t0 0 {pwl(stepped(supply * INNER_SEQUENCE[0], inner_changes))}")
-    # source stepping alone does not find this deck's initial point
-    lines = header_lines("Transitions of the outer and an inner element into held summing nodes",
-                         source_stepping=False)
+    lines = header_lines("Transitions of the outer and an inner element into held summing nodes")
     clock = f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_RISE:.6e} {RAMP:.3e} {RAMP:.3e} 15.525n {PERIOD:.6e})"
     reset = "vrst rstn_src 0 pwl(0 0 8n 0 8.1n {vdd})"
     lines += fixture(forced=(vg1, vg2, 0.0), clock=clock, reset=reset,
                      inner=(0, 0, 0, 1, 1, 1, INNER_SEQUENCE[0]), sources=sources, flash=False)
+    # Without them no stepping finds the initial point at ss_cold. KLU cannot place a .nodeset.
+    lines += reset_state(supply, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     lines += [
         "* CHARGE METERS, 1 V PER PC",
         "fq1p 0 q1 vf1p 1", "fq1n q1 0 vf1n 1", "cq1 q1 0 1p", "rq1 q1 0 1e12",
@@ -742,7 +764,6 @@ def flash_deck(tests):
     lines = [
         "Flash decisions, one input value a cycle",
         f".include {os.environ['SIGNOFF_HEADER']}",
-        ".options gminsteps=0",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'flash.sp'}",
         "vdda vdda 0 {vdd}",
@@ -777,7 +798,7 @@ def measure_loop(runner):
     text, names = loop_deck()
     log = runner.run("loop", text)
     operating = figures(log, LOOP_FIGURES)
-    for name, limit in (("x1_op", 0.15), ("y_op", 0.05)):
+    for name, limit in (("x1_op", 0.15), ("y_op", SERVO_TOLERANCE)):
         if abs(operating[name]) > limit:
             raise CharacterizationError(f"loop: {name} = {operating[name]:.4g} V, the loop is off its operating point")
     ac = read_table(runner.folder / "ac.txt", ["frequency"] + names)
