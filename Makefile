@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings clean
+.PHONY: all cosim layout extract layout-plot selfcheck pytest signoff test spectrum crossed settings flash-mismatch clean
 
 all: cosim layout extract
 
@@ -101,6 +101,24 @@ build/settings/%.log: build/settings/decks.stamp $(COSIM) $(EXTRACTED)
 	$(SIGNOFF) sim corners/settings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(VIEW) \
 		$(if $(findstring offset_,$*),--samples 4) -j 1 --out build/settings/run.$* > $@.part 2>&1
 	mv $@.part $@
+
+# FLASH OVER MISMATCH, OUTSIDE CI
+# The flash bench at signoff's fixed mismatch seeds, 16 samples at tt and 8 at each extreme,
+# corners one after another on two cores, then the sigma and mean of each threshold's error
+# and the worst resolve time at each corner.
+FLASH_SAMPLES := tt:16 ss_cold:8 ff_hot:8
+FLASH_CORNERS := $(foreach s,$(FLASH_SAMPLES),$(firstword $(subst :, ,$(s))))
+
+flash-mismatch: benches/flash.sp scripts/flash_mismatch.py
+	mkdir -p build/flash_mismatch
+	for entry in $(FLASH_SAMPLES); do \
+		corner=$${entry%%:*}; count=$${entry##*:}; \
+		$(SIGNOFF) sim $(CONFIG) flash --corner $$corner --samples $$count -j 2 \
+			--out build/flash_mismatch/run.$$corner > build/flash_mismatch/$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/flash_mismatch.py $(foreach c,$(FLASH_CORNERS),$(c)=build/flash_mismatch/run.$(c)) \
+		> build/flash_mismatch/summary.txt
+	cat build/flash_mismatch/summary.txt
 
 clean:
 	rm -rf build

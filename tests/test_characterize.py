@@ -6,6 +6,7 @@ import pytest
 
 from model import characterize as ch
 from model.characterize import CharacterizationError
+from scripts import flash_mismatch
 
 CASES = Path(__file__).parent / "cases"
 
@@ -380,3 +381,42 @@ def test_parameter_file_rejects_missing_unknown_repeated_and_garbled(tmp_path):
         path.write_text(bad)
         with pytest.raises(ValueError, match=message):
             ch.read_parameters(path)
+
+
+# FLASH OVER MISMATCH
+
+def test_flash_mismatch_statistics_of_three_samples():
+    logs = flash_mismatch.sample_logs(CASES / "flash_mismatch")
+    assert [log.parent.name for log in logs] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+    summary = flash_mismatch.summarize([flash_mismatch.read_run(log) for log in logs])
+    assert summary["samples"] == 3
+    assert summary["mean_mv"][0] == pytest.approx(0.0, abs=1e-12)
+    assert summary["sigma_mv"][0] == pytest.approx(2.0)
+    assert summary["mean_mv"][3] == pytest.approx(2.0)
+    assert summary["sigma_mv"][3] == pytest.approx(1.0)
+    assert summary["mean_mv"][6] == pytest.approx(2.0)
+    assert summary["sigma_mv"][6] == pytest.approx(2.0)
+    assert summary["worst_resolve_ns"] == pytest.approx(2.4)
+    assert logs[summary["worst_run"]].parent.name == "tt_sample_2"
+    assert summary["wrong"] == 1
+    text = flash_mismatch.report("tt", summary, logs)
+    assert "| t3 | +2.00 | 1.00 |" in text
+    assert "2.400 ns (tt_sample_2)" in text
+
+
+def test_flash_mismatch_worst_resolve_in_either_order():
+    runs = [flash_mismatch.read_run(log) for log in flash_mismatch.sample_logs(CASES / "flash_mismatch")]
+    assert flash_mismatch.summarize(runs)["worst_resolve_ns"] == pytest.approx(2.4)
+    assert flash_mismatch.summarize(runs[::-1])["worst_resolve_ns"] == pytest.approx(2.4)
+    assert flash_mismatch.summarize(runs[::-1])["worst_run"] == 1
+
+
+def test_flash_mismatch_rejects_missing_figures_and_folders():
+    with pytest.raises(ValueError, match="resolve_ns"):
+        [flash_mismatch.read_run(log) for log in flash_mismatch.sample_logs(CASES / "flash_mismatch_garbled")]
+    with pytest.raises(ValueError, match="no sample logs"):
+        flash_mismatch.sample_logs(CASES / "no_such_folder")
+    with pytest.raises(ValueError, match="two"):
+        flash_mismatch.summarize([flash_mismatch.read_run(CASES / "flash_mismatch/spec/flash/tt_sample_1/run.log")])
+    with pytest.raises(SystemExit):
+        flash_mismatch.main([f"tt={CASES / 'flash_mismatch_garbled'}"])
