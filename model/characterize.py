@@ -454,10 +454,10 @@ def stepped(initial, changes):
 
 
 def fixture(forced=None, rref=R_REF, vin=0.0, clock="vclk clk_src 0 0", reset="vrst rstn_src 0 0",
-            outer="z", inner=INNER_CODE, corrections=CORRECTION_CODE, sources=(), flash=True):
-    """The analog part of the modulator, in the instance order of every deck. forced =
-    (vg1, vg2, drop) holds the summing nodes and drives the paths from sources; without it
-    the loop closes through probes."""
+            inner=INNER_CODE, corrections=CORRECTION_CODE, sources=(), flash=True):
+    """The analog part of the modulator, its blocks in the same order in every deck, with the
+    outer element at zero until reset is released. forced = (vg1, vg2, drop) holds the summing
+    nodes and drives the paths from sources; without it the loop closes through probes."""
     vdd = "{vdd}"
     lines = [
         "* SUPPLY AND REFERENCES",
@@ -468,7 +468,7 @@ def fixture(forced=None, rref=R_REF, vin=0.0, clock="vclk clk_src 0 0", reset="v
         "ibias 0 ibias 10u", "rbias ibias 0 20meg",
         "* CLOCK AND RESET", clock, "rclk clk_src clk 50", reset, "rrst rstn_src rstn 1k",
     ]
-    controls = {"op": outer == "p", "oz": outer == "z", "on": outer == "n"}
+    controls = {"op": 0, "oz": 1, "on": 0}
     for k, bit in zip(range(6, -1, -1), inner):
         controls[f"t{k}"] = bit
     for k, state in enumerate(corrections):
@@ -565,6 +565,7 @@ def loop_deck(sweep_x1=24e-6, sweep_vin=9e-3):
         "let y_op = v(yp) - v(yn)",
         "let vs1_op = v(xi1.sump) - v(xi1.sumn)",
         "let vs2_op = v(xi2.sump) - v(xi2.sumn)",
+        "wrnodev loop_op.txt",
         "echo \"vg1 = $&vg1\"", "echo \"vg2 = $&vg2\"", "echo \"vin_servo = $&vin\"",
         "echo \"x1_op = $&x1_op\"", "echo \"y_op = $&y_op\"",
         "echo \"vs1_op = $&vs1_op\"", "echo \"vs2_op = $&vs2_op\"",
@@ -735,9 +736,23 @@ def transient_deck(vg1, vg2):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(vin, band):
+def nodesets(path):
+    """The loop deck's operating point as .nodeset lines, which spare Sparse its gmin
+    stepping, eight times the cost of the noise analysis itself."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\.ic\s+v\(([^)#]+)\)\s*=\s*(\S+)\s*$", line)
+        if match:
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise CharacterizationError(f"{path} holds no node voltage")
+    return lines
+
+
+def noise_deck(vin, band, operating_point):
     lines = header_lines("Input-referred noise of the loop, static codes", sparse=True)
     lines += fixture(vin=vin)
+    lines += nodesets(operating_point)
     low, high = band
     lines += [
         ".control",
@@ -981,7 +996,7 @@ def measure_noise(runner, vin, band=(2e5, 5e5)):
     """White input-referred density of integ1's devices: the density of the whole deck over
     a band above the flicker corner, times the share of integ1 in that band. The share comes
     from ngspice's summary, whose absolute value over a linear sweep runs high."""
-    log = runner.run("noise", noise_deck(vin, band))
+    log = runner.run("noise", noise_deck(vin, band, runner.folder / "loop_op.txt"))
     devices = noise_shares(log)
     groups = noise_groups(devices)
     if groups["integ1 resistors"] <= 0:
