@@ -54,16 +54,17 @@ let resolve = 0
 let hysteresis = 0
 
 * THRESHOLDS
-* Every threshold is bisected from its nominal value +/-32 mV to a 0.5 mV bracket, seven
-* runs that test one value of each threshold. A run holds -200 mV for two cycles, then
+* Every threshold is bisected from its nominal value +/-64 mV to a 0.5 mV bracket, eight
+* runs that test one value of each threshold. Two mismatch samples put thresholds 21 mV
+* off, so +/-32 mV would not hold 16 of them. A run holds -200 mV for two cycles, then
 * tests threshold 0 to 6 in turn, so every test follows an input 50 mV below it. Each
 * output is read 5 ns after the rising edge and again just before the next one.
 let low = vector(7)
 let high = vector(7)
 let k = 0
 while k lt 7
-  let low[k] = -0.182 + 0.05*k
-  let high[k] = low[k] + 0.064
+  let low[k] = -0.214 + 0.05*k
+  let high[k] = low[k] + 0.128
   let k = k + 1
 end
 let cycles = 9
@@ -72,7 +73,7 @@ let pts = vector(4*cycles - 2)
 let unstable = 0
 let wrong = 0
 let step = 0
-while step lt 7
+while step lt 8
   let c = 0
   while c lt cycles
     let values[c] = -0.2
@@ -132,7 +133,7 @@ while step lt 7
 end
 let thresholds = 500*(low + high)
 foreach m 0 1 2 3 4 5 6
-  if low[$m] le -0.182 + 0.05*$m or high[$m] ge -0.118 + 0.05*$m
+  if low[$m] le -0.214 + 0.05*$m or high[$m] ge -0.086 + 0.05*$m
     echo "ERROR: threshold $m lies outside its search range"
     let fail = 1
   end

@@ -51,8 +51,8 @@ LAST_WINDOW = 11
 
 # Flash search
 THRESHOLDS_NOMINAL = tuple(-0.15 + 0.05 * k for k in range(7))
-FLASH_SPAN = 0.032
-FLASH_STEPS = 7          # 0.5 mV brackets
+FLASH_SPAN = 0.064       # two mismatch samples of the flash bench put thresholds 21 mV off
+FLASH_STEPS = 8          # 0.5 mV brackets
 FLASH_LEAD_VALUE = -0.2  # so every test follows an input 50 mV below it
 FLASH_FIRST_RISE = 10e-9
 FLASH_LEAD = 2           # the first decision after the operating point reads 1 mV off

@@ -322,14 +322,14 @@ def test_bisect_keeps_the_half_with_the_threshold():
 
 
 def test_bisection_converges_on_a_threshold():
-    threshold = -0.1483
-    low, high = -0.182, -0.118
-    for _ in range(ch.FLASH_STEPS):
-        value = (low + high) / 2
-        low, high = ch.bisect(low, high, value, value > threshold)
-    assert low < threshold < high
-    assert high - low == pytest.approx(0.064 / 2 ** ch.FLASH_STEPS)
-    assert high - low < 0.5e-3 + 1e-12
+    for threshold in (-0.1483, -0.2013, -0.0927):
+        low, high = -0.15 - ch.FLASH_SPAN, -0.15 + ch.FLASH_SPAN
+        for _ in range(ch.FLASH_STEPS):
+            value = (low + high) / 2
+            low, high = ch.bisect(low, high, value, value > threshold)
+        assert low < threshold < high
+        assert high - low == pytest.approx(2 * ch.FLASH_SPAN / 2 ** ch.FLASH_STEPS)
+        assert high - low < 0.5e-3 + 1e-12
 
 
 def test_flash_decisions_sample_each_cycle():
