@@ -719,7 +719,8 @@ def transient_deck(vg1, vg2):
     reset = "vrst rstn_src 0 pwl(0 0 8n 0 8.1n {vdd})"
     lines += fixture(forced=(vg1, vg2, 0.0), clock=clock, reset=reset,
                      inner=(0, 0, 0, 1, 1, 1, INNER_SEQUENCE[0]), sources=sources, flash=False)
-    # Without them no stepping finds the initial point at ss_cold. KLU cannot place a .nodeset.
+    # the flip-flops' reset state, without which no stepping finds the initial point at
+    # ss_cold (KLU cannot place a .nodeset)
     lines += reset_state(supply, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     lines += [
         "* CHARGE METERS, 1 V PER PC",
@@ -845,7 +846,7 @@ def measure_paths(runner, vg1, vg2, supply, drop=0.1):
     for position in range(7):
         label = f"t{6 - position}"
         base_bit = INNER_CODE[position]
-        for side, sign in (("p", 1), ("n", -1)):
+        for side in ("p", "n"):
             # T = 1 takes SUMP's side to VREFN and SUMN's side to VREFP
             state_of = {1: "n" if side == "p" else "p", 0: "p" if side == "p" else "n"}
             states = [state_of[base_bit], state_of[1 - base_bit]]
@@ -878,11 +879,12 @@ def measure_paths(runner, vg1, vg2, supply, drop=0.1):
         for name, items in collected.items():
             corrections[f"g_corr{weight}_{name}"] = float(np.mean(items))
     # integ1's summing node in the zero state: input, resonator and the outer element on VCM
-    for side in ("p", "n"):
-        result[f"g_out{side}_vcm"] = values[f"sum1_g{side}"] - path_conductance(values[f"in_{side}"], drop if side == "p" else -drop) \
-            - path_conductance(values[f"res_{side}"], -drop if side == "p" else drop)
-        if not result[f"g_out{side}_vcm"] > 0:
-            raise CharacterizationError(f"conductance: the {side} side's VCM path comes out at {result[f'g_out{side}_vcm']:.4g} S")
+    for side, sign in (("p", 1), ("n", -1)):
+        outer = (values[f"sum1_g{side}"] - path_conductance(values[f"in_{side}"], sign * drop)
+                 - path_conductance(values[f"res_{side}"], -sign * drop))
+        if not outer > 0:
+            raise CharacterizationError(f"conductance: the {side} side's VCM path comes out at {outer:.4g} S")
+        result[f"g_out{side}_vcm"] = outer
     result["g_inner_refp"] = float(np.mean(inner["refp"]))
     result["g_inner_refn"] = float(np.mean(inner["refn"]))
     result.update(corrections)

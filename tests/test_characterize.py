@@ -420,3 +420,69 @@ def test_flash_mismatch_rejects_missing_figures_and_folders():
         flash_mismatch.summarize([flash_mismatch.read_run(CASES / "flash_mismatch/spec/flash/tt_sample_1/run.log")])
     with pytest.raises(SystemExit):
         flash_mismatch.main([f"tt={CASES / 'flash_mismatch_garbled'}"])
+
+
+class SweepRunner:
+    """Writes the paths sweep of a circuit with known conductances, in place of ngspice."""
+
+    def __init__(self, folder, inner, corrections, outer_vcm=57e-6, vg2=0.6005):
+        self.folder = folder
+        self.inner = inner
+        self.corrections = corrections
+        self.outer_vcm = outer_vcm
+        self.vg2 = vg2
+
+    def run(self, name, text):
+        drops = {"refp": 0.85 - self.vg2, "refn": 0.35 - self.vg2, "vcm": 0.6 - self.vg2}
+        rows = []
+        for index, (_, inner, corrections) in enumerate(ch.dc_configurations()):
+            for delta in (0.0, ch.PATH_STEP):
+                row = {"sel": float(index), "delta": delta}
+                for side in ("p", "n"):
+                    current, slope = 0.0, 77.5e-6
+                    for position, bit in enumerate(inner):
+                        reference = ("refn" if bit else "refp") if side == "p" else ("refp" if bit else "refn")
+                        g = self.inner[side][reference] * (1 + 0.001 * position)
+                        current += g * drops[reference]
+                        slope += g
+                    for weight, state in zip(ch.CORRECTION_WEIGHTS, corrections):
+                        reference = {"p": "refn", "n": "refp", "z": "vcm"}[state] if side == "p" else \
+                            {"p": "refp", "n": "refn", "z": "vcm"}[state]
+                        g = self.corrections[side][reference] * weight
+                        current += g * drops[reference]
+                        slope += g
+                    row[f"i(vf2{side})"] = current - slope * delta
+                    row[f"i(vf1{side})"] = -(49.6e-6 + 0.737e-6 + self.outer_vcm) * delta
+                row.update({"i(vinp)": -49.6e-6 * 0.1, "i(vinn)": 49.6e-6 * 0.1, "i(vresp)": -0.737e-6 * 0.1,
+                            "i(vresn)": 0.737e-6 * 0.1, "i(v12p)": -77.5e-6 * 0.1, "i(v12n)": 77.5e-6 * 0.1,
+                            "v(vrefp)": 0.85, "v(vrefn)": 0.35, "v(vcm)": 0.6})
+                rows.append(row)
+        table = ["  ".join(ch.PATH_COLUMNS)]
+        table += ["  ".join(f"{row[name]:.12e}" for name in ch.PATH_COLUMNS) for row in rows]
+        (self.folder / "paths.txt").write_text("\n".join(table) + "\n")
+        return ""
+
+
+def test_paths_tell_references_and_sides_apart(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    inner = {"p": {"refp": 6.45e-6, "refn": 6.33e-6}, "n": {"refp": 6.47e-6, "refn": 6.31e-6}}
+    corrections = {side: {"refp": 1.94e-6, "refn": 1.93e-6, "vcm": 1.90e-6} for side in ("p", "n")}
+    runner = SweepRunner(tmp_path, inner, corrections)
+    result, details = ch.measure_paths(runner, 0.5999, 0.6005, 1.2)
+    scale = np.mean([1 + 0.001 * position for position in range(7)])
+    assert result["g_inner_refp"] == pytest.approx(6.46e-6 * scale, rel=1e-6)
+    assert result["g_inner_refn"] == pytest.approx(6.32e-6 * scale, rel=1e-6)
+    assert details["g_t0_p_refp"] == pytest.approx(6.45e-6 * 1.006, rel=1e-6)
+    assert details["g_t0_n_refn"] == pytest.approx(6.31e-6 * 1.006, rel=1e-6)
+    for weight in ch.CORRECTION_WEIGHTS:
+        assert result[f"g_corr{weight}_refp"] == pytest.approx(1.94e-6 * weight, rel=1e-6)
+        assert result[f"g_corr{weight}_refn"] == pytest.approx(1.93e-6 * weight, rel=1e-6)
+        assert result[f"g_corr{weight}_vcm"] == pytest.approx(1.90e-6 * weight, rel=1e-6)
+    assert result["g_in"] == pytest.approx(49.6e-6)
+    assert result["g_res"] == pytest.approx(0.737e-6)
+    assert result["g12"] == pytest.approx(77.5e-6)
+    assert result["g_outp_vcm"] == pytest.approx(57e-6, rel=1e-6)
+    runner.outer_vcm = -57e-6
+    with pytest.raises(CharacterizationError, match="VCM path"):
+        ch.measure_paths(runner, 0.5999, 0.6005, 1.2)
