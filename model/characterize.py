@@ -68,10 +68,12 @@ class Runner:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.cpu = {}
+        self.last = None
 
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        self.last = (deck, log)
         deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.monotonic()
@@ -1114,7 +1116,10 @@ def main(argv=None):
         decap = measure_decap(runner)
         passives = loop_passives(ac, paths)
     except CharacterizationError as error:
-        sys.exit(f"characterize: {error}")
+        message = str(error)
+        if runner.last and str(runner.last[1]) not in message:
+            message += f" (last deck {runner.last[0]}, log {runner.last[1]})"
+        sys.exit(f"characterize: {message}")
     values = {"f_clk": F_CLK, "jitter_rms": JITTER_RMS, "vrefp": VREFP, "vrefn": VREFN, "vcm": VCM,
               "r_ref": R_REF}
     for group in (loop, paths, transitions, noise, flash, passives, decap):

@@ -486,3 +486,20 @@ def test_paths_tell_references_and_sides_apart(tmp_path, monkeypatch):
     runner.outer_vcm = -57e-6
     with pytest.raises(CharacterizationError, match="VCM path"):
         ch.measure_paths(runner, 0.5999, 0.6005, 1.2)
+
+
+def test_main_names_the_deck_and_log_of_a_missing_figure(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+
+    def garbled_run(self, name, text):
+        self.last = (self.folder / f"{name}.sp", self.folder / f"{name}.log")
+        return (CASES / "characterize_loop_missing.log").read_text()
+
+    monkeypatch.setattr(ch.Runner, "run", garbled_run)
+    with pytest.raises(SystemExit) as exit_info:
+        ch.main([str(tmp_path / "model.params")])
+    message = str(exit_info.value.code)
+    assert "vs2_op" in message and "loop.sp" in message and "loop.log" in message
+    assert not (tmp_path / "model.params").exists()
