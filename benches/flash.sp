@@ -32,6 +32,8 @@ cl5 t5 0 10f
 cl6 t6 0 10f
 
 .control
+* Every run steps at 0.5 ns at most, because with 1 ns one mismatch sample at ss_cold
+* stopped with 'timestep too small' on the clock.
 save vdda clk t0 t1 t2 t3 t4 t5 t6 i(vdd) i(vrefp)
 let ts = 31.25n
 let tfirst = 10.05n
@@ -59,6 +61,9 @@ let hysteresis = 0
 * off, so +/-32 mV would not hold 16 of them. A run holds -200 mV for two cycles, then
 * tests threshold 0 to 6 in turn, so every test follows an input 50 mV below it. Each
 * output is read 5 ns after the rising edge and again just before the next one.
+* The windows overlap, so a neighbour may rightly read against the nominal order. The
+* other comparators' decisions are kept instead, and one is wrong if it contradicts that
+* comparator's own bracket at the end.
 let low = vector(7)
 let high = vector(7)
 let k = 0
@@ -72,6 +77,10 @@ let values = vector(cycles)
 let pts = vector(4*cycles - 2)
 let unstable = 0
 let wrong = 0
+let kept = 0
+let keptvalue = 0*vector(7*cycles*8)
+let keptone = 0*vector(7*cycles*8)
+let keptcomparator = 0*vector(7*cycles*8)
 let step = 0
 while step lt 8
   let c = 0
@@ -95,7 +104,7 @@ while step lt 8
   end
   alter @vdiff[pwl] = pts
   let tstop = tfirst + cycles*ts
-  tran 0.25n $&tstop 0 1n
+  tran 0.25n $&tstop 0 0.5n
   let half = 0.5*vdda[0]
   foreach m 0 1 2 3 4 5 6
     let c = 2
@@ -122,9 +131,10 @@ while step lt 8
           let low[tested] = values[c]
         end
       else
-        if one ne ($m lt tested)
-          let wrong = wrong + 1
-        end
+        let keptvalue[kept] = values[c]
+        let keptone[kept] = one
+        let keptcomparator[kept] = $m
+        let kept = kept + 1
       end
       let c = c + 1
     end
@@ -132,6 +142,17 @@ while step lt 8
   let step = step + 1
 end
 let thresholds = 500*(low + high)
+let j = 0
+while j lt kept
+  let m = keptcomparator[j]
+  if keptvalue[j] ge high[m] and keptone[j] eq 0
+    let wrong = wrong + 1
+  end
+  if keptvalue[j] le low[m] and keptone[j] eq 1
+    let wrong = wrong + 1
+  end
+  let j = j + 1
+end
 foreach m 0 1 2 3 4 5 6
   if low[$m] le -0.214 + 0.05*$m or high[$m] ge -0.086 + 0.05*$m
     echo "ERROR: threshold $m lies outside its search range"
@@ -189,7 +210,7 @@ while round lt 8
     let c = c + 1
   end
   alter @vdiff[pwl] = pts
-  tran 0.25n $&tstop 0 1n
+  tran 0.25n $&tstop 0 0.5n
   let half = 0.5*vdda[0]
   let upread = -1
   let downread = -1
