@@ -452,6 +452,44 @@ the crossed corners did not move with the change, and at ff_hot start-up settled
 
 Every flash run had no unstable and no wrong decision. The limits are 55 and 45 degrees, 20 ps, 5 ns and 2000 ns.
 
+## Flash thresholds over mismatch
+
+The flash bench (`benches/flash.sp`) finds each threshold by bisection, from its nominal value +/-64 mV down to a
+0.5 mV bracket, in eight runs that each test one value of every threshold after an input 50 mV below it. It then
+brackets t3 to 0.05 mV twice, after an input 50 mV below and after one 50 mV above, and reads the resolve time with
+the input 0.1 mV past each bracket: `resolve_ns` is the later of the rising output's 90% crossing and the falling
+output's 10% crossing, from the sampling edge. The two brackets of t3 lie 0.01 mV apart at tt, so the comparators
+keep no memory of their last input that matters here. The search takes 112 cycles where the ramps of before took
+157. At tt the nominal run reads thresholds of -148.25 to +149.25 mV, 1.75 mV at most from their nominal values,
+and 1.83 ns of resolve time.
+
+`make flash-mismatch` runs the bench at signoff's fixed seeds, 16 samples at tt and 8 at ss_cold and ff_hot, two at
+a time, and `scripts/flash_mismatch.py` writes the summary to `build/flash_mismatch/summary.txt`. The view is the
+schematic of the flash (comparators, ladder and clock buffer), with ideal references and the input through 1 kOhm
+a side.
+
+| Corner | Samples | Sigma of the threshold error, t0 to t6 | Pooled sigma | Mean error, t0 to t6 | Largest error | Worst resolve time |
+|---|---|---|---|---|---|---|
+| tt | 16 | 7.9 to 16.2 mV | 11.8 mV | -2.5 to +6.9 mV | 35.3 mV (t6) | 1.86 ns |
+| ss_cold | 8 | 7.0 to 16.4 mV | 12.3 mV | -4.4 to +7.4 mV | 32.8 mV (t6) | 2.83 ns |
+| ff_hot | 8 | 11.1 to 24.2 mV | 15.7 mV | -8.1 to +7.1 mV | 39.8 mV (t6) | 1.57 ns |
+
+- The pooled sigma is 12 mV at tt and ss_cold and 16 mV at ff_hot, more than the 10 mV of the earlier check of two
+  draws. The mean errors stay within about two of their standard errors (3 mV at tt), so the offsets are random,
+  and the systematic part is the 1.75 mV of the nominal run.
+- A seed gives the same draw at every corner, and sample 5 holds the largest error at all three, t6 at 33 to 40 mV
+  off. A search of +/-32 mV would not have held it. The closest pair of adjacent thresholds was 12 mV apart (ff_hot,
+  sample 8, t1 and t2), and no pair crossed.
+- No run had an unstable decision.
+
+The tt samples ran with the bench of commit 735e1a8, which stepped at up to 1 ns and counted a reading of another
+comparator as wrong against the nominal order of the thresholds. Its three wrong readings came from neighbours whose
+own threshold lay between the test value and their nominal one (samples 8, 9 and 13), which the overlapping windows
+allow. With 1 ns, sample 8 at ss_cold stopped with "timestep too small" on the clock. The bench now steps at 0.5 ns
+at most and counts a decision wrong only against its comparator's own final bracket (commit 7d95cd1), and ss_cold
+and ff_hot ran with it. Its first seven ss_cold samples gave the same thresholds as the 1 ns runs, within one
+bracket in two cases.
+
 ## Open points
 
 - OTA1's unity-gain frequency in its integrator is 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C against the
