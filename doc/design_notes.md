@@ -460,7 +460,7 @@ brackets t3 to 0.05 mV twice, after an input 50 mV below and after one 50 mV abo
 the input 0.1 mV past each bracket: `resolve_ns` is the later of the rising output's 90% crossing and the falling
 output's 10% crossing, from the sampling edge. The two brackets of t3 lie 0.01 mV apart at tt, so the comparators
 keep no memory of their last input that matters here. The search takes 112 cycles where the ramps of before took
-157. At tt the nominal run reads thresholds of -148.25 to +149.25 mV, 1.75 mV at most from their nominal values,
+157, and 120 s of CPU at tt. At tt the nominal run reads thresholds of -148.25 to +149.25 mV, 1.75 mV at most from their nominal values,
 and 1.83 ns of resolve time.
 
 `make flash-mismatch` runs the bench at signoff's fixed seeds, 16 samples at tt and 8 at ss_cold and ff_hot, two at
