@@ -95,7 +95,8 @@ static current of the outer element depends only on abs(d) (14.3 uA per side at 
 ## Use
 
 The project needs the `signoff` command (the sign-off tool of this workplace), ngspice 45 with the IHP SG13G2 PDK
-under `$PDK_ROOT`, KLayout, Verilator and Icarus Verilog, and Python 3 with NumPy, pytest and matplotlib. `signoff
+under `$PDK_ROOT`, KLayout, Verilator, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys and
+OpenROAD, and Python 3 with NumPy, pytest and matplotlib. `signoff
 run` judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`, which `make test`
 prints.
@@ -109,10 +110,14 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make model` | compiles the real-number model with the requantizer RTL in Verilator (`build/model/`) |
 | `make layout` | draws integ1 into `build/layout/integ1.gds` |
 | `make extract` | extracts integ1 with Magic (`signoff extract`) and writes the netlist with its identical fingers merged, which `signoff/dqdsm.toml` simulates |
 | `make layout-plot` | writes `doc/integ1_layout.png` from that GDS |
+| `make logic`, `make logic-flow` | the requantizer's bench against the model and its reset test, and its OpenROAD flow |
 | `make spectrum` | runs the sine bench at tt and writes `doc/spectrum_tt.png` |
+| `make model-records` | runs the model bench at each corner, then the records too long for CI on its parameters (SNDR against level, overload, a 10 kHz tone, spectra), and writes `doc/sndr_vs_level.png` and `doc/model_spectra.png` |
+| `make flash-mismatch` | runs the flash bench over 16 mismatch samples at tt and 8 at ss_cold and ff_hot, outside CI |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
 | `make settings` | compares simulator settings on full-length records (`corners/settings.toml`), outside CI |
 
@@ -127,9 +132,10 @@ Other targets:
 | `benches/` | ngspice testbenches |
 | `layout/` | layout script of integ1 and its plot |
 | `rtl/` | requantizer and its d_cosim wrapper |
+| `flow/` | settings and constraints of the requantizer's OpenROAD flow |
 | `scripts/` | loop derivation, measurement code, plots |
-| `model/` | Python reference of the requantizer |
+| `model/` | real-number model, its runner and the characterization that feeds it, Python twin of the requantizer |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `corners/` | configurations for the runs outside CI (crossed corners, simulator settings) |
-| `tests/` | measurement tests, requantizer self-check, planted faults, `cases/` and `fixtures/` |
-| `doc/` | design review, design notes, plots |
+| `tests/` | measurement tests, requantizer benches and self-check, planted faults, `cases/` and `fixtures/` |
+| `doc/` | datasheet, design review, design notes, plots |

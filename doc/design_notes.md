@@ -471,6 +471,62 @@ the crossed corners did not move with the change, and at ff_hot start-up settled
 
 Every flash run had no unstable and no wrong decision. The limits are 55 and 45 degrees, 20 ps, 5 ns and 2000 ns.
 
+## Real-number model
+
+`model/dqdsm_model.sv` is the whole modulator as a real-number SystemVerilog model, and `model/model_tb.sv` drives
+it with a tone or a DC input and writes the flash codes. Verilator compiles both with `rtl/dq_requant.sv` itself
+(`make model`), so the model's requantizer is the RTL and not a copy. A record of 2^15 codes takes about 3 s.
+
+The model steps 128 substeps a clock. Each integrator is its OTA, with DC gain a0, a first pole at fu / a0 and a
+second pole fp2, closed around its summing node at finite gain, and a tanh-shaped output limit with 1% compression
+at the measured swing. The capacitor states take explicit Euler steps. The OTA poles and the reference nodes take
+backward Euler steps, because the OTA's closed loop and the 0.4 ns of r_ref c_ref lie near the substep. Every
+DAC element is a conductance per side from its reference node to the summing node, so the references carry the
+code-dependent currents of the outer, inner and correction elements through 20 Ohm and their decoupling. A switching
+instant, jittered by 2 ps rms, splits its substep, and the outer element adds the transition charge that the
+characterization measured for that transition. The flash compares the integ2 output with its seven thresholds at
+the rising edge. THERM moves one substep later, OUT is taken at the falling edge as dac_tri does, and INNER_T and
+the correction controls one substep after it. Thermal noise enters as one seeded white source at the input. Its
+density is an estimate from .noise at the operating point, since ngspice has no periodic noise analysis.
+
+`model/characterize.py` measures every parameter at the corner and sample of the run, with integ1 extracted and
+the other blocks from their schematics, in seven kinds of deck run one after another on one core:
+
+| Deck | What it gives |
+|---|---|
+| loop, both loops closed with static codes, input servoed until integ2 sits at zero | vg1, vg2; each OTA's a0, fu and fp2 from a two-pole fit of x1/vs1 and y/vs2 up to where the gain falls to 2; the swing at 1% compression from DC sweeps; c1, c2 and rz from the AC transfer and the measured conductances |
+| paths, summing nodes held at vg1 and vg2 | the conductance of every path with its switch, per side and per reference: input (with the 50 Ohm source), resonator, R12, the seven inner elements, the four correction elements |
+| transitions, summing nodes held, charge meters as in the dac_tri bench | t_outer, t_inner, the outer element's per-side conductances and its nine transition charges |
+| noise, Sparse, from the loop's operating point | noise_in, the input-referred density over 200 to 500 kHz, and the share of each block |
+| flash, eight short runs | the seven thresholds, by bisection to 0.5 mV over +/-64 mV |
+| decap | c_ref, from an AC run of refdecap |
+
+The rppd resistors do make noise: at tt, integ1's resistors give 49.5% of noise_in (53 nV/rtHz), OTA1 47.2% and
+integ2 3.2%. The characterization costs 98 to 170 CPU seconds a run, 62 s of it in the flash decks.
+
+`scripts/model_bench.py` is the model and model_mismatch benches. It runs the characterization, prints every
+parameter, and runs the model for 2^15 codes with a coherent -3 dBFS tone at 150 kHz (bin 153), printing sndr_db,
+sfdr_db and the peaks. The halfscale bench runs the same characterization and then the model at +/-0.25 V for
+2^14 codes, beside the transistors' 256, and prints model_diff_pos_pct and model_diff_neg_pct. No result passes
+between benches.
+
+With near-ideal parameters (a0 of 10^6, fu of 10 GHz, no noise, jitter or charges) the model read 69.5, 77.4 and
+69.1 dB at 0.81, 1.0 and 1.21 of nominal RC where `scripts/loop_check.py` read 70.4, 77.5 and 69.6 dB (pole 0.45),
+and at +0.25 V its mean code agreed with the behavioral check's within 0.00007 of full scale at all three.
+
+Each characterization deck is its own ngspice run, so under mismatch each deck draws its own sample of the blocks
+that it holds. The figures of one model_mismatch sample are therefore valid draws of each block, but the OTA in the
+loop deck and the OTA in the transition deck are not the same draw.
+
+The extracted outer element switches later on its P side: its six transition delays spread over 72 ps at tt, 81 ps
+at ss_cold and 74 ps at ff_hot, with zp and pz about 60 ps behind zn and nz, where the same transition deck on the
+schematic gives 10 ps and the dac_tri bench 8.5 ps. The dac_tau_spread row (at most 20 ps) judges only the
+schematic element, so the drawn element misses it unseen by any row. It is on the pending list. Its transition
+charges reach 1 fC. With all nine set to zero, the model bench's parameter files read 73.6, 68.1 and 70.0 dB of SNDR
+and 88.5, 71.7 and 82.9 dB of SFDR at tt, ss_cold and ff_hot, against 72.9, 69.9 and 69.9 dB and 86.6, 78.9 and
+84.9 dB with them, so at ss_cold the charges partly offset the leak of the requantization error and the figure
+depends on them.
+
 ## Flash thresholds over mismatch
 
 The flash bench (`benches/flash.sp`) finds each threshold by bisection, from its nominal value +/-64 mV down to a
