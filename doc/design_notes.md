@@ -565,6 +565,31 @@ at most and counts a decision wrong only against its comparator's own final brac
 and ff_hot ran with it. Its first seven ss_cold samples gave the same thresholds as the 1 ns runs, within one
 bracket in two cases.
 
+## SFDR with mismatch
+
+The specification asks for 75 dB of SFDR at -3 dBFS and 150 kHz at every corner, with the mismatch of the extracted
+DAC. The model_mismatch bench draws every block's mismatch, the flash's included, and the untrimmed flash offsets
+decide the figure. A threshold error is a static nonlinearity of the quantizer, whose input carries the whole
+signal in this feedback loop. Its third harmonic of a 150 kHz tone falls at 450 kHz, inside the band and close to
+its edge, where the NTF suppresses least. In the model, one threshold 18.75 mV off (0.75 u, t4 of a mismatch sample
+at ss_cold) took the SFDR from 81.7 to 66.2 dB, and `scripts/loop_check.py`, the independent behavioral loop, reads
+the same: 87.3 dB with ideal thresholds and 73.3 dB with that one error (nominal RC, 16,384 codes). The review of
+the change found 2 of 8 draws under 75 dB at ss_cold even at 2.5 mV sigma, against the 12 to 16 mV pooled sigma of
+the flash bench.
+
+Three attempts were made on this row, each recorded with its runs:
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | C1 at 0.9 of its fitted value (4.02 pF) | nominal thresholds, pole 0.45: SFDR at ss_cold 68.3 to 72.0 dB, and SNDR margin from 0.3 to 3.5 dB (one-off model runs on the ss_cold parameter file of the model bench) | yes, for the SNDR margin |
+| 2 | NTF_D pole from 0.45 to 0.35 | nominal thresholds: 78.9 dB at ss_cold (model bench); with mismatch, 67.0 and 72.3 dB in two samples at ss_cold (`signoff sim ... model_mismatch --corner ss_cold --samples 2`) | yes |
+| 3 | comparator input pairs at four times the area (8 um by 1 um) | flash bench at tt over 8 samples: the outer thresholds moved out by about 20% (t6 at 156 to 209 mV), the spread stayed as wide, and one sample's t3 did not resolve at 0.1 mV of overdrive | no |
+
+Reaching 75 dB in every draw needs threshold errors of about 2 mV sigma or less without trim. A StrongARM's offset
+falls with the square root of its input area, so from 12 mV that is about 36 times the area of the input and latch
+devices, whose gate capacitance on the integ2 output OTA2 could not drive. The row stays on the pending list with
+its best figure.
+
 ## Open points
 
 - OTA1's unity-gain frequency in its integrator is 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C against the
@@ -578,7 +603,13 @@ bracket in two cases.
   margin, at the cost of input capacitance and a redrawn integ1.
 - The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
   the supply during the ramp (startup bench).
-- The flash comparators have about 10 mV of offset sigma by a small hand check of two mismatch draws. Their
-  thresholds are 50 mV apart and their errors are shaped by the loop.
-- The inner and correction DACs switch about 0.75 ns after the falling edge by estimate (0.4 ns of logic delay, the
-  pin bridge and the dac_inner drivers), which the loop coefficients take. No bench measures that delay yet.
+- The flash thresholds have 12 to 16 mV of offset sigma (section above), which sets the SFDR with mismatch.
+- The inner DACs switch 0.53 ns after the macro clock's falling edge at tt (t_inner of the characterization, one
+  element), where the loop coefficients took 0.75 ns, and the drawn outer element 0.95 ns after it. The correction
+  elements' own delays are not measured.
+- The model's output limit is fitted to one point, OTA1's 1% compression at 0.19 to 0.25 V differential, while
+  integ1 peaks at 0.35 to 0.49 V with C1 at 4.02 pF. The tanh then gives only about 4% compression at twice that
+  swing. Halving the swing moved the model's SFDR at ss_cold from 81.4 to 75.5 dB in the review of the change, so
+  the limit should be fitted to OTA1's compression curve out to about 0.55 V.
+- The model's integ2 output peaks at 0.37 V at ff_hot, past OTA2's 1% point and the flash's +/-175 mV, though that
+  peak includes the Rz step between samples. The model should also record y at the sampling instant.
