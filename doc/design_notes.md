@@ -527,6 +527,25 @@ and 88.5, 71.7 and 82.9 dB of SFDR at tt, ss_cold and ff_hot, against 72.9, 69.9
 84.9 dB with them, so at ss_cold the charges partly offset the leak of the requantization error and the figure
 depends on them.
 
+### Records outside CI
+
+`make model-records` ran the model bench at each corner and then, on the parameter files that it wrote, the records
+too long for CI (commit 1a31bd2, integ1 extracted, nominal devices, 2^15 codes at 150 kHz and 2^16 at 10 kHz, noise
+seed 1). `doc/sndr_vs_level.png` and `doc/model_spectra.png` come from the same run.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR at -3 dBFS, 150 kHz | 72.94 dB | 69.90 dB | 69.90 dB |
+| SFDR at -3 dBFS, 150 kHz | 86.59 dB | 78.90 dB | 84.93 dB |
+| peak SNDR | 75.02 dB at -1 dBFS | 72.19 dB at -1.5 dBFS | 70.62 dB at -2 dBFS |
+| SNDR at -20 dBFS, -60 dBFS | 56.04 dB, 15.76 dB | 51.40 dB, 14.19 dB | 52.09 dB, 10.70 dB |
+| dynamic range, extrapolated from -80 and -70 dBFS | 77.6 dB | 74.0 dB | 73.7 dB |
+| overload, first level past the peak 6 dB under it | 0 dBFS (58.2 dB) | 0 dBFS (58.1 dB) | -0.5 dBFS (64.4 dB) |
+| SNDR and SFDR at -3 dBFS, 10 kHz | 72.47 dB, 83.05 dB | 70.25 dB, 86.33 dB | 69.25 dB, 81.59 dB |
+
+No run failed. The loop overloads between -1 and 0 dBFS at every corner, as a second-order loop with a 3-bit
+quantizer and an out-of-band gain of 2.2 does.
+
 ## Flash thresholds over mismatch
 
 The flash bench (`benches/flash.sp`) finds each threshold by bisection, from its nominal value +/-64 mV down to a
