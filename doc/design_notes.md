@@ -288,6 +288,20 @@ Each item names what failed, why, and what changed.
   of the drawn integ1, as for a cell with no project netlist; ota2_pm then reads -39 and -32 degrees at tt
   (`signoff sim` in a patched copy).
 
+### Model and logic
+
+- With the requantizer's pole at 0.45 the model read 72 dB of SFDR at ss_cold against 75 dB, and the ideal loop no
+  more at 1.21 of nominal RC. The pole moved to 0.35 (Requantizer, above).
+- With C1 at 4.46 pF the model's SNDR at ss_cold stood 0.3 dB above its limit while ff_hot had 7.7 dB. C1 is now
+  drawn at 4.02 pF (Loop, above).
+- The model's OTA states wound up to hundreds of volts under overload. They are now held within three output limits.
+- The outer element's P-side transitions switch about 60 ps after its N side once integ1 is drawn, which no row saw
+  because dac_tau_spread judges the schematic element (Real-number model, above). It is open.
+- The characterization's first flash search of +/-32 mV missed a threshold 33 to 40 mV off in one mismatch sample.
+  It now searches +/-64 mV.
+- The requantizer's first flow settings spent 524 CPU seconds, 433 of them in detailed routing. Area-oriented
+  synthesis (777 cells instead of 1,095) and 50% core utilization brought the flow to 154 s with no violation.
+
 ## Simulation cost
 
 The design plan ("Dual-quantization CT delta-sigma modulator on SG13G2", section CPU time) budgets 1.8 s of CPU a
