@@ -95,6 +95,31 @@ registers hold A[n-1] and B[n-1] until the rising edge. In the co-simulation d_c
 standard-cell flip-flop's clock-to-output time at a few tens of fF (0.29 to 0.45 ns in the kit's typical and slow
 Liberty) with its pin buffer, in place of the 1 ns default.
 
+## Requantizer checks
+
+Three command benches judge the logic, each at one corner because no analog corner bears on it.
+
+- logic_bench (`scripts/logic_bench.py`, `tests/rtl/requant_bench.sv`, Verilator) runs 10^7 cycles. The first
+  292,400 come from `scripts/requant_vectors.py`, written afresh each run with the Python twin's outputs: the
+  behavioral loop's codes at 0.81, 1.0 and 1.21 of nominal RC with a -3 dBFS tone (8,192 codes each), full-scale
+  square waves of every period from 2 to 80 (from reset and back to back), DC at every code and 200,000 random
+  codes. The rest is a seeded run checked against the bench's own copy of the equations. Every cycle it checks
+  OUT_P/Z/N, INNER_T, the correction controls and CODE at their edges, that OUT holds until the next rising edge,
+  and, from A and B tracked at the pins, that c + A[n] + A[n-1] = 0, |A| <= 8 and that B never needs clamping. It
+  prints `failures` and the first ten failing cycles, in about 35 CPU seconds.
+- logic_reset (`tests/rtl/requant_reset.sv`, Icarus) asserts reset at power-up with THERM unknown, with the clock
+  running, in both clock phases, and releases it in both phases followed by real codes. Every output bit must be 0
+  or 1, and at its reset value while reset is held (OUT_Z high, CORR_Z all high). It counts 55 checks of 25 bits.
+- logic_flow (`scripts/logic_flow.py`, `flow/dq_requant/`) takes the RTL through the kit's stock OpenROAD flow to
+  routing with CORNERS = slow fast, then times the routed design in one OpenSTA session a corner with a 5% derate.
+  THERM and RST_N arrive 1.3 to 6.5 ns after the rising edge. OUT_P/Z/N are timed to the falling edge with 0.3 ns
+  of setup and 0.2 ns of hold for dac_tri's flip-flops, and INNER_T, the correction controls and CODE must arrive
+  within 2 ns of the falling edge that launches them, since they drive the DAC switches directly.
+
+With the pole at 0.35 the flow read no routing violation, 1.062 and 1.542 ns of setup slack and 0.304 and 0.099 ns
+of hold slack at the slow and fast corners (`signoff sim` at commit 1f56b7d). The fast hold slack is the smallest
+margin of the logic.
+
 ## Outer DAC element and references
 
 dac_tri registers OUT_P, OUT_Z and OUT_N in three identical flip-flops on the falling edge of the macro's buffered
