@@ -432,7 +432,7 @@ def noise_groups(devices):
 def header_lines(title, sparse=False):
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}"]
     if sparse:
-        # KLU breaks .noise
+        # KLU breaks .noise, and loses some operating points
         lines.append(".options sparse")
     lines += [f".include {os.environ['SIGNOFF_NETLIST']}",
               f".include {ROOT / 'cells' / 'integ2.sp'}",
@@ -704,7 +704,7 @@ def transient_times():
     return rises, rises + PERIOD / 2
 
 
-def transient_deck(vg1, vg2):
+def transient_deck(vg1, vg2, sparse=False):
     rises, falls = transient_times()
     supply = float(os.environ["SIGNOFF_VDD"])
     outer_changes = {name: [] for name in "pzn"}
@@ -716,7 +716,7 @@ def transient_deck(vg1, vg2):
     sources = [f"vo{name} o{name} 0 {pwl(stepped(supply if OUTER_SEQUENCE[0] == name else 0.0, outer_changes[name][1:]))}"
                for name in "pzn"]
     sources.append(f"vt0 t0 0 {pwl(stepped(supply * INNER_SEQUENCE[0], inner_changes))}")
-    lines = header_lines("Transitions of the outer and an inner element into held summing nodes")
+    lines = header_lines("Transitions of the outer and an inner element into held summing nodes", sparse)
     clock = f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_RISE:.6e} {RAMP:.3e} {RAMP:.3e} 15.525n {PERIOD:.6e})"
     reset = "vrst rstn_src 0 pwl(0 0 8n 0 8.1n {vdd})"
     lines += fixture(forced=(vg1, vg2, 0.0), clock=clock, reset=reset,
@@ -895,7 +895,14 @@ def measure_paths(runner, vg1, vg2, supply, drop=0.1):
 
 
 def measure_transitions(runner, vg1, vg2, supply):
-    runner.run("transitions", transient_deck(vg1, vg2))
+    # KLU lost this initial point once at ss_cold, with a correction bar off its length, where
+    # Sparse found it. Sparse costs about twice as much here, so it is only the second try.
+    try:
+        runner.run("transitions", transient_deck(vg1, vg2))
+    except CharacterizationError as error:
+        if "operating point" not in str(error):
+            raise
+        runner.run("transitions_sparse", transient_deck(vg1, vg2, sparse=True))
     columns = read_table(runner.folder / "tran.txt", ["time", "v(clkc)", "v(q1)", "v(q2)", "i1p", "i1n",
                                                       "v(vrefp)", "v(vrefn)", "v(vcm)"])
     return transition_figures(columns, vg1, supply)

@@ -648,6 +648,17 @@ falls with the square root of its input area, so from 12 mV that is about 36 tim
 devices, whose gate capacitance on the integ2 output OTA2 could not drive. The row stays on the pending list with
 its best figure.
 
+The CI run of commit fbdc0d2 (model_mismatch, 8 samples a corner, every block's mismatch drawn) read:
+
+| Corner | SFDR over the 8 samples | Samples under 75 dB | SNDR over the same samples |
+|---|---|---|---|
+| tt | 70.8 to 87.5 dB | 2 | 68.9 to 73.0 dB |
+| ss_cold | 65.2 to 79.2 dB | 7 | 63.7 to 69.7 dB |
+| ff_hot | 77.8 to 83.6 dB | 0 | 68.2 to 69.6 dB |
+
+The sndr row is judged without mismatch, where it reads 72.9, 69.9 and 69.9 dB. With mismatch one sample at ss_cold
+reads 63.7 dB, under the 64 dB of that row, from the same flash offsets.
+
 ## Open points
 
 - OTA1's unity-gain frequency in its integrator is 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C against the
