@@ -25,49 +25,28 @@ d_cosim and Verilator. The first integrator with its tri-level DAC (integ1) is d
 
 ## Results
 
-The rows of the specification below are from a run of `.ci/run` on a clean clone of commit f8aeb6a with an empty
-HOME, on an 8-core machine (59 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF PASS, and `signoff run
-signoff/dqdsm.toml` ended SIGNOFF OPEN, with every failing item on the pending list. That run spent 322 CPU
-minutes, so on a 2-core machine it would take about 165 minutes, past CI's 120; the design notes (simulation cost)
-give each bench's cost and what would close the budget. integ1 (OTA1 with the tri-level DAC) is drawn, and every
-bench that holds it simulates its extracted layout: Magic's netlist, in `signoff/dqdsm.toml` with its identical
-parallel fingers merged (`scripts/merge_fingers.py`, exact, see the design notes). Every other block is simulated
-from its schematic, so a whole-modulator figure is marked "integ1 extracted" and comes from that mixed netlist.
-None comes from the model, which is not built yet.
+`doc/datasheet.md` holds the specification table with the typical and worst figure of every row, each marked
+model, extracted or schematic, and the datasheet's curves. Its figures come from a run of `.ci/run` on a clean clone
+of commit fbdc0d2 with an empty HOME, on an 8-core machine (76 minutes): `signoff run signoff/integ1.toml`
+ended SIGNOFF PASS, and `signoff run signoff/dqdsm.toml` ended SIGNOFF OPEN, with every failing item on the pending
+list.
 
-| Row or figure | Limit | Result | Source and run |
-|---|---|---|---|
-| SNDR at -3 dBFS, 150 kHz, in 500 kHz, tt | at least 64 dB | 71.6 dB | integ1 extracted, sine bench, CI run |
-| Analog supply power, tt, 1.2 V, 27 C | at most 4.5 mW | 2.26 mW | integ1 extracted, sine bench, CI run |
-| Mean of 256 codes at +half scale, error | within +/-1 %FS | -0.28 to -0.11 %FS (tt, ss_cold and ff_hot) | integ1 extracted, halfscale bench at three corners, CI run |
-| Mean of 256 codes at -half scale, error | within +/-1 %FS | +0.22 to +0.33 %FS | integ1 extracted, halfscale bench at three corners, CI run |
-| Input-referred offset sigma, 16 samples, tt | at most 2 mV | 1.92 mV | integ1 extracted, offset bench, CI run |
-| Settling from a 1 us supply ramp | at most 2000 ns | 1129, 910.2 and 1222.7 ns (tt, ss_cold, ff_hot) | integ1 extracted, startup bench, CI run |
-| OTA1 phase margin in integ1, -20 C and 85 C | at least 55 deg | 69.3 deg (ff_hot, -20 C), the same to six digits on both netlists | extracted, ota1_loop bench, both configurations of the CI run |
-| OTA1 common-mode phase margin | at least 45 deg | 50.1 deg (ff_hot, 85 C) | extracted, ota1_loop bench, CI run |
-| OTA2 phase margin in integ2 | at least 55 deg | 81.2 deg (ff_hot, -20 C) | schematic, integ1 extracted as its driver, ota2_loop bench, CI run |
-| OTA2 common-mode phase margin | at least 45 deg | 68.8 deg (ff_hot, 85 C) | schematic, integ1 extracted as its driver, ota2_loop bench, CI run |
-| Spread of the tri-level element's transition delays (project row) | at most 20 ps | 8.5, 10.9 and 11.0 ps (tt, ss_cold, ff_hot) | schematic, dac_tri bench, CI run |
-| Shift of a transition delay, controls 300 ps apart (project row) | at most 20 ps | 0.49, 0.47 and 0.21 ps | schematic, dac_tri bench, CI run |
-| integ1 drawn: DRC, LVS, area | zero errors, a match | 0 errors, match, 244.4 x 244.05 um (59,646 um2), 1,820 fF of wiring | layout, `signoff/integ1.toml`, CI run |
-| SNDR and SFDR on the model, model agreement | | not built yet | on the pending list |
-| Requantizer bench, reset test and flow | | not built yet | on the pending list |
-| Peak differential swing, integ1 and integ2, tt | | 361 mV and 213 mV | integ1 extracted, sine bench, CI run |
-| Flash threshold error, resolve time | | 2.5 mV at most, 2.5 ns at most (ss_cold) | schematic, flash bench at three corners, earlier `signoff sim` runs |
+integ1 (OTA1 with the tri-level DAC) is drawn, and every bench that holds it simulates its extracted layout:
+Magic's netlist, in `signoff/dqdsm.toml` with its identical parallel fingers merged (`scripts/merge_fingers.py`,
+exact, see the design notes). Every other block is simulated from its schematic. The real-number model
+(`model/`) takes every parameter from block benches that run at the same corner and mismatch sample, and judges
+the SNDR and SFDR rows.
 
-One 640-code transistor record spreads over about 6 dB with the loop's trajectory: at tt the same bench with 0, 10
-and 20 uV of input offset read 71.6, 73.7 and 71.5 dB (`make settings`, integ1 extracted). The sine row therefore
-shows a working loop at tt and cannot resolve a gain of a few dB, such as the resonator's; the model will. The offset
-stands 4% under its limit, and OTA1's own offset, 1.89 mV sigma referred to the input, is nearly all of it (design
-notes, open points).
+Every row is met except two, which stand on the pending list (`signoff/pending`) with their figures:
 
-The output spectrum of the sine run is in `doc/spectrum_tt.png`, written by `scripts/plot_spectrum.py` through
-`make spectrum`, and the layout of integ1 in `doc/integ1_layout.png`, written from the GDS by `layout/plot_layout.py`
-through `make layout-plot`.
+- SFDR with mismatch. The model reads 65.2 to 79.2 dB at ss_cold over 8 samples against 75 dB, because the flash's
+  untrimmed threshold offsets (12 to 16 mV sigma) put the tone's third harmonic near the band edge. Three attempts
+  are recorded in the design notes (SFDR with mismatch).
+- The CPU budget. The run spent 462 CPU minutes against the plan's 150, so on a 2-core machine it would take
+  about 230 minutes, past CI's 120 (design notes, simulation cost).
 
-![Output spectrum at tt](doc/spectrum_tt.png)
-
-![Layout of integ1](doc/integ1_layout.png)
+The drawn outer element's transition delays also spread over 72 to 81 ps against the 20 ps that the project's row
+holds the schematic element to. That is on the pending list too.
 
 ## Pins
 

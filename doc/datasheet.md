@@ -79,12 +79,54 @@ impedance turns the code-dependent load into odd harmonics.
 
 ## Performance
 
-FIGURES
+Figures are from the CI run of commit fbdc0d2 (`signoff run`, every corner, integ1 drawn), unless a row names another
+run. Each says where it comes from: the model (the real-number model with every parameter measured at that corner
+and sample by the model bench, integ1 extracted), extracted (the whole modulator or the block on transistors, with
+integ1's extracted layout and the other blocks from their schematics) or schematic. Typical is tt at 1.2 V and 27 C.
+The worst case is over tt, ss_cold and ff_hot, and over -20 C and 85 C for the stability rows.
+
+| Parameter | Conditions | Limit | Typical | Worst | Source |
+|---|---|---|---|---|---|
+| SNDR | -3 dBFS, 150 kHz, 500 kHz band | at least 64 dB | 72.9 dB | 69.9 dB (ss_cold, ff_hot) | model |
+| SFDR with mismatch | -3 dBFS, 150 kHz, 8 mismatch samples a corner | at least 75 dB | 70.8 to 87.5 dB | 65.2 dB (ss_cold), not met | model |
+| SNDR on transistors | -3 dBFS, 150 kHz, 640 codes, tt | at least 64 dB | 78.4 dB | | extracted |
+| Analog supply power | tt, 1.2 V, 27 C | at most 4.5 mW | 2.26 mW | | extracted |
+| Error of the mean code at +half scale | 256 codes | within +/-1 %FS | -0.22 %FS | -0.22 %FS (tt) | extracted |
+| Error of the mean code at -half scale | 256 codes | within +/-1 %FS | +0.33 %FS | +0.33 %FS (tt) | extracted |
+| Model less transistors, mean code at +half scale | | within +/-0.5 %FS | -0.05 %FS | -0.19 %FS (ff_hot) | model and extracted |
+| Model less transistors, mean code at -half scale | | within +/-0.5 %FS | -0.05 %FS | +0.09 %FS (ff_hot) | model and extracted |
+| Input-referred offset, sigma | 16 mismatch samples, tt, untrimmed | at most 2 mV | 1.94 mV | | extracted |
+| Start-up | from the start of a 1 us supply ramp, bias, common mode and integrators settled | at most 2000 ns | 1129 ns | 1254 ns (ff_hot) | extracted |
+| OTA1 phase margin in integ1 | -20 C and 85 C | at least 55 deg | 75.0 deg | 70.4 deg (ff_hot, -20 C) | extracted |
+| OTA1 common-mode phase margin | -20 C and 85 C | at least 45 deg | 54.6 deg | 50.0 deg (ff_hot, 85 C) | extracted |
+| OTA2 phase margin in integ2 | -20 C and 85 C | at least 55 deg | 84.7 deg | 81.2 deg (ff_hot, -20 C) | schematic |
+| OTA2 common-mode phase margin | -20 C and 85 C | at least 45 deg | 72.6 deg | 68.8 deg (ff_hot, 85 C) | schematic |
+| Peak SNDR | 150 kHz | | 75.0 dB at -1 dBFS | 70.6 dB at -2 dBFS (ff_hot) | model, `make model-records` at commit 1a31bd2 |
+| Dynamic range | extrapolated to 0 dB SNDR | | 77.6 dB | 73.7 dB (ff_hot) | model, as above |
+| Overload | SNDR 6 dB under its peak | | 0 dBFS | -0.5 dBFS (ff_hot) | model, as above |
+| SNDR and SFDR at 10 kHz | -3 dBFS | | 72.5 dB, 83.1 dB | 69.3 dB, 81.6 dB (ff_hot) | model, as above |
+| Requantizer timing slack | stock OpenROAD flow, slow and fast corners, 5% derate | at least 0 ns | | setup 1.062 ns, hold 0.099 ns (fast corner); no routing violation | routed netlist |
+| integ1 area | drawn | within 250 um by 250 um | | 244.4 um by 241.25 um (58,962 um2) | layout |
+
+The SFDR row is not met. The flash thresholds carry 12 to 16 mV of untrimmed offset sigma, and a threshold error puts
+the tone's third harmonic near the band edge, where the loop suppresses it least. ss_cold is the corner that misses:
+7 of its 8 samples read under 75 dB. Without mismatch the model reads 86.6, 78.9 and 84.9 dB at tt, ss_cold and
+ff_hot.
+
+Thermal noise in the model is an estimate from .noise at the operating point (53 nV/rtHz at the input at tt), since
+ngspice has no periodic noise analysis, and devices are silent in the transient runs on transistors.
 
 ## Curves
 
+The output spectrum of the transistor-level modulator at tt, from the sine bench (integ1 extracted, 640 codes,
+`make spectrum`):
+
 ![Output spectrum at -3 dBFS](spectrum_tt.png)
 
+SNDR against input level at each corner, from the model (`make model-records`, commit 1a31bd2):
+
 ![SNDR against input level](sndr_vs_level.png)
+
+The drawn first integrator with its tri-level DAC (`make layout-plot`):
 
 ![Layout of integ1](integ1_layout.png)

@@ -487,6 +487,28 @@ What else would close the budget:
   edge, in the 20-cycle copies),
 - a faster machine, since the long poles are single runs on one core.
 
+### Cost with the model and the logic
+
+The CI run of commit fbdc0d2 carried the model, its 24 mismatch samples, the logic benches and the flow, on this
+machine's 8 cores with nothing else running. It took 76 minutes of wall time and 462 CPU minutes (user time of the
+whole run), so on a 2-core machine it would take about 230 minutes. Cost of each bench, as the time from writing a
+run's deck to its last file, with every core busy:
+
+| Bench | Runs | Minutes a run | Minutes in all | Plan |
+|---|---|---|---|---|
+| sine | 1 | 61.9 | 61.9 | 22 |
+| halfscale, with the characterization and the model | 3 | 55.2 to 56.6 | 167.3 | 55 |
+| offset | 16 | 5.6 to 8.0 | 108.6 | 40 |
+| startup | 3 | 5.3 to 6.0 | 16.9 | 8 |
+| model | 3 | 2.7 to 3.0 | 8.5 | 9 |
+| model_mismatch | 24 | 2.1 to 3.1 | 63.9 | 12 |
+| ota1_loop, ota2_loop, dac_tri | 15 | 0.3 to 0.6 | 6.7 | 3 |
+| logic_bench, logic_reset, logic_flow | 3 | 0 to 11.0 | 12.0 | 6 |
+
+The characterization costs 120 to 183 CPU seconds a run with every core busy, 62 s of it in the eight flash decks,
+against the plan's 30 s a mismatch sample. The transistor benches carry the new C1 and pole at the old cost per
+cycle (5.6 s in the sine run). The planted faults added about 4 minutes at the end.
+
 ## Crossed corners
 
 `make crossed` runs the shortest bench of each block once at each corner of `corners/crossed.toml`, and the logs go
