@@ -21,15 +21,19 @@ def spectrum(codes):
     return np.abs(np.fft.rfft(codes * window)) ** 2
 
 
-def sndr_db(codes, signal_bin, band_bins):
-    """SNDR in dB over bins 0..band_bins, Hann window, DC and the tone's main lobe set apart."""
+def _tone(codes, signal_bin, band_bins, last_bin):
+    """Spectrum and the tone's power over its main lobe, once the tone and the bins up to last_bin fit."""
     power = spectrum(codes)
     if not DC_BINS + SIDE_BINS <= signal_bin <= band_bins - SIDE_BINS - 1:
         raise ValueError(f"tone bin {signal_bin} does not sit inside band 0..{band_bins}")
-    if band_bins >= power.size:
+    if last_bin >= power.size:
         raise ValueError(f"band of {band_bins} bins exceeds the record")
-    tone = slice(signal_bin - SIDE_BINS, signal_bin + SIDE_BINS + 1)
-    signal = power[tone].sum()
+    return power, power[signal_bin - SIDE_BINS:signal_bin + SIDE_BINS + 1].sum()
+
+
+def sndr_db(codes, signal_bin, band_bins):
+    """SNDR in dB over bins 0..band_bins, Hann window, DC and the tone's main lobe set apart."""
+    power, signal = _tone(codes, signal_bin, band_bins, band_bins)
     noise = power[DC_BINS:band_bins + 1].sum() - signal
     if noise <= 0 or signal <= 0:
         raise ValueError("record has no signal or no noise in band")
@@ -42,12 +46,7 @@ def sfdr_db(codes, signal_bin, band_bins):
     A spur's lobe must clear DC's and the tone's, so candidate centres start one bin past DC's
     lobe and stay two bins or more from the tone.
     """
-    power = spectrum(codes)
-    if not DC_BINS + SIDE_BINS <= signal_bin <= band_bins - SIDE_BINS - 1:
-        raise ValueError(f"tone bin {signal_bin} does not sit inside band 0..{band_bins}")
-    if band_bins + SIDE_BINS >= power.size:
-        raise ValueError(f"band of {band_bins} bins exceeds the record")
-    signal = power[signal_bin - SIDE_BINS:signal_bin + SIDE_BINS + 1].sum()
+    power, signal = _tone(codes, signal_bin, band_bins, band_bins + SIDE_BINS)
     centres = [k for k in range(DC_BINS + SIDE_BINS, band_bins + 1) if abs(k - signal_bin) > 2 * SIDE_BINS]
     spur = max(power[k - SIDE_BINS:k + SIDE_BINS + 1].sum() for k in centres)
     if spur <= 0 or signal <= 0:

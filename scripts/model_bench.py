@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.run_model import read_parameters, run  # noqa: E402
+from model.run_model import REPORTED, read_parameters, run  # noqa: E402
 
 RECORD = 2 ** 15
 TONE_DBFS = -3.0
@@ -44,7 +44,7 @@ def main():
         sys.exit(f"model bench: {error}")
     for name in ("sndr_db", "sfdr_db"):
         print(f"{name} = {figures[name]:.3f}")
-    for name in ("peak_x1", "peak_y", "requant_saturated"):
+    for name in REPORTED:
         print(f"{name} = {figures[name]:.6g}")
 
 
