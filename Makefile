@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 COSIM := build/cosim/dq_requant_cosim.so
 RTL := rtl/dq_requant.sv rtl/dq_requant_cosim.v
 
-.PHONY: all cosim model layout extract layout-plot selfcheck logic logic-flow pytest signoff test spectrum model-records crossed settings flash-mismatch clean
+.PHONY: all cosim model layout extract layout-plot selfcheck logic logic-flow pytest signoff test spectrum model-records model-monte-carlo crossed settings flash-mismatch clean
 
 all: cosim model layout extract
 
@@ -94,6 +94,28 @@ model-records: $(MODEL) $(COSIM) $(EXTRACTED)
 	$(PYTHON) scripts/model_records.py $(foreach c,$(MODEL_CORNERS),$(c)=build/model_records/run.$(c)/spec/model/$(c)/model.params) \
 		| tee build/model_records/summary.txt
 
+# MODEL MONTE CARLO, OUTSIDE CI
+# Seeded draws of the seven comparator offsets on each corner's parameter file, as chopped
+# offsets (MC_KIND=chopped) or as static threshold errors (MC_KIND=static), at 150 and 165 kHz
+# with the transition charges as measured and zero. MC_SIGMA is in mV, one value for every
+# corner or CORNER=MV entries; without it each corner takes the pooled offset sigma of make
+# flash-mismatch. A corner's parameter file is made by its model bench only when it is
+# missing (that needs make extract first), so make model-records refreshes them.
+MC_KIND ?= chopped
+MC_SIGMA ?=
+MC_JOBS ?= 2
+MODEL_PARAMS = build/model_records/run.$(1)/spec/model/$(1)/model.params
+
+model-monte-carlo: $(MODEL)
+	mkdir -p build/model_records build/model_monte_carlo
+	for corner in $(MODEL_CORNERS); do \
+		test -f build/model_records/run.$$corner/spec/model/$$corner/model.params || \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model_records/run.$$corner \
+			> build/model_records/model.$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/model_monte_carlo.py --kind $(MC_KIND) $(foreach s,$(MC_SIGMA),--sigma $(s)) -j $(MC_JOBS) \
+		$(foreach c,$(MODEL_CORNERS),$(c)=$(call MODEL_PARAMS,$(c)))
+
 spectrum: cosim extract
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/dqdsm.sim.sine/spec/sine/tt/codes.txt doc/spectrum_tt.png
@@ -119,10 +141,11 @@ build/crossed/%.log: $(COSIM) $(EXTRACTED)
 
 # SIMULATOR SETTINGS, OUTSIDE CI
 # Full-length records under two settings at every corner a bench runs at: the strict setting
-# (gear) against fast (trapezoidal with xtrtol 3), the benches' own. VIEW=--schematic runs them
+# (gear) against fast3 (trapezoidal with xtrtol 3 and reltol 3e-4), the benches' own; fast is
+# the same at reltol 1e-4, their setting before. VIEW=--schematic runs them
 # on the schematic, as the first comparison did; without it they run on the drawn view that
 # signoff simulates. SETTINGS names others of scripts/settings_decks.py.
-SETTINGS ?= gear fast
+SETTINGS ?= gear fast3
 VIEW ?=
 SETTINGS_RUNS := $(foreach m,$(SETTINGS),$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))
@@ -141,21 +164,38 @@ build/settings/%.log: build/settings/decks.stamp $(COSIM) $(EXTRACTED)
 
 # FLASH OVER MISMATCH, OUTSIDE CI
 # The flash bench at signoff's fixed mismatch seeds, 16 samples at tt and 8 at each extreme,
-# corners one after another on two cores, then the sigma and mean of each threshold's error
-# and the worst resolve time at each corner.
+# corners one after another on FLASH_JOBS cores, then each comparator's offset sigma, the
+# static thresholds, the worst resolve time and the worst chop kickback at each corner.
 FLASH_SAMPLES := tt:16 ss_cold:8 ff_hot:8
+FLASH_JOBS ?= 2
 FLASH_CORNERS := $(foreach s,$(FLASH_SAMPLES),$(firstword $(subst :, ,$(s))))
 
 flash-mismatch: benches/flash.sp scripts/flash_mismatch.py
 	mkdir -p build/flash_mismatch
 	for entry in $(FLASH_SAMPLES); do \
 		corner=$${entry%%:*}; count=$${entry##*:}; \
-		$(SIGNOFF) sim $(CONFIG) flash --corner $$corner --samples $$count -j 2 \
+		$(SIGNOFF) sim $(CONFIG) flash --corner $$corner --samples $$count -j $(FLASH_JOBS) \
 			--out build/flash_mismatch/run.$$corner > build/flash_mismatch/$$corner.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) scripts/flash_mismatch.py $(foreach c,$(FLASH_CORNERS),$(c)=build/flash_mismatch/run.$(c)) \
 		> build/flash_mismatch/summary.txt
 	cat build/flash_mismatch/summary.txt
+
+# COMPARATOR OFFSET BREAKDOWN, OUTSIDE CI
+# The threshold shift of t3 and t6 for each mismatch parameter of each comparator device,
+# scaled to the kit's sigma and summed by device and group. The configuration adds the bench
+# to the modulator's, and the three corners run side by side on two cores.
+BREAKDOWN_CORNERS ?= tt,ss_cold,ff_hot
+
+flash-offset-breakdown: benches/comparator_offset.sp scripts/offset_breakdown.py
+	mkdir -p build/offset_breakdown
+	printf '%s\n' 'include = "$(CONFIG)"' 'name = "offset_breakdown"' '' '[[bench]]' \
+		'name = "comparator_offset"' 'deck = "benches/comparator_offset.sp"' 'minutes = 120' \
+		> build/offset_breakdown/config.toml
+	$(SIGNOFF) sim build/offset_breakdown/config.toml comparator_offset --corner $(BREAKDOWN_CORNERS) --schematic \
+		-j 2 --out build/offset_breakdown/run > build/offset_breakdown/sim.log 2>&1 || { tail -20 build/offset_breakdown/sim.log; exit 1; }
+	$(PYTHON) scripts/offset_breakdown.py build/offset_breakdown/run > build/offset_breakdown/summary.txt
+	cat build/offset_breakdown/summary.txt
 
 clean:
 	rm -rf build

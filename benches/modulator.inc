@@ -31,6 +31,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n
 + inner_t6 inner_t5 inner_t4 inner_t3 inner_t2 inner_t1 inner_t0
 + out_p out_z out_n
 + corr_p3 corr_p2 corr_p1 corr_p0 corr_z3 corr_z2 corr_z1 corr_z0 corr_n3 corr_n2 corr_n1 corr_n0
++ chop6 chop5 chop4 chop3 chop2 chop1 chop0
 + vdda 0 dqdsm
 
 * REQUANTIZER LOGIC
@@ -51,10 +52,13 @@ rrst rst_src rst_n 1k
 alogic_in [rst_n therm6 therm5 therm4 therm3 therm2 therm1 therm0 clk]
 + [d_rst d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_clk] logic_in
 alogic [d_rst d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_clk]
-+ [d_i6 d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_op d_oz d_on d_cp3 d_cp2 d_cp1 d_cp0 d_cz3 d_cz2 d_cz1 d_cz0
++ [d_ch6 d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0
++  d_i6 d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_op d_oz d_on d_cp3 d_cp2 d_cp1 d_cp0 d_cz3 d_cz2 d_cz1 d_cz0
 +  d_cn3 d_cn2 d_cn1 d_cn0 d_code2 d_code1 d_code0] requant
-alogic_out [d_i6 d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_op d_oz d_on d_cp3 d_cp2 d_cp1 d_cp0 d_cz3 d_cz2 d_cz1 d_cz0
+alogic_out [d_ch6 d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0
++  d_i6 d_i5 d_i4 d_i3 d_i2 d_i1 d_i0 d_op d_oz d_on d_cp3 d_cp2 d_cp1 d_cp0 d_cz3 d_cz2 d_cz1 d_cz0
 +  d_cn3 d_cn2 d_cn1 d_cn0 d_code2 d_code1 d_code0]
-+ [inner_t6 inner_t5 inner_t4 inner_t3 inner_t2 inner_t1 inner_t0 out_p out_z out_n
++ [chop6 chop5 chop4 chop3 chop2 chop1 chop0
++  inner_t6 inner_t5 inner_t4 inner_t3 inner_t2 inner_t1 inner_t0 out_p out_z out_n
 +  corr_p3 corr_p2 corr_p1 corr_p0 corr_z3 corr_z2 corr_z1 corr_z0 corr_n3 corr_n2 corr_n1 corr_n0
 +  code2 code1 code0] logic_out

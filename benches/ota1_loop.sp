@@ -52,9 +52,13 @@ cwx1n x1n 0 30f ; estimated wire load, integ1 to integ2
 .include $ROOT/cells/refdecap.sp
 xi2 x1p x1n yp yn yp yn lo lo lo hi hi hi hi lo lo lo lo hi hi hi hi lo lo lo lo
 + vrefp vrefn vcm ib2 vdda 0 integ2
-xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 vrefp vrefn vdda 0 flash
+xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 lo lo lo lo lo lo lo vrefp vrefn vdda 0 flash
 cwyp yp 0 40f ; estimated wire load, integ2 to the comparators
 cwyn yn 0 40f ; estimated wire load, integ2 to the comparators
+* The comparators' gates sit behind the chop switches, with no DC path of their own while
+* source stepping starts the supply low, as in ota2_loop. 1 TOhm from every node to ground
+* keeps the matrix regular there and leaves the loop gain alone.
+.options rshunt=1e12
 
 .control
 set units=degrees

@@ -46,9 +46,13 @@ vzn jn fbn dc 0 ac 0
 izn 0 jn dc 0 ac 0
 
 * FLASH AS LOAD
-xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 vrefp vrefn vdda 0 flash
+xflash yp yn clk t6 t5 t4 t3 t2 t1 t0 lo lo lo lo lo lo lo vrefp vrefn vdda 0 flash
 cwyp yp 0 40f ; estimated wire load, integ2 to the comparators
 cwyn yn 0 40f ; estimated wire load, integ2 to the comparators
+* The comparators' gates sit behind the chop switches, with no DC path of their own while
+* source stepping starts the supply low. 1 TOhm from every node to ground keeps the matrix
+* regular there, 0.3 pA at the supply, and leaves the loop gain alone.
+.options rshunt=1e12
 
 .control
 set units=degrees

@@ -292,3 +292,98 @@ plan, the earlier findings, the RTL, its Python twin and the model, and worked c
 The reviewer found the requantizer bounded at both poles, the A bound silent at -3 dBFS and below, the loop back
 within 1.3 dB 256 cycles after overload, no idle tones at small DC inputs, and the same low-level SNDR at both poles.
 At ss_cold and -6 dBFS the SFDR read 73.2 dB with 0.35 against 77.3 dB with 0.45, under no row.
+
+Fifth review
+------------
+
+The complete build met every row but SFDR with mismatch. Three reviews then measured where that row stands: one
+broke the flash's offset down by device, one swept threshold sigma and tone on the model, and one read the layout
+of integ1. Findings 13, 14 and 21 of that review concern the flash, and the change that followed them makes each
+comparator's offset non-static: its inputs and its ladder taps are swapped every cycle by a pseudo-random chop bit
+that the requantizer undoes. One reviewer who had no part in the change then read the specification, the plan, the
+RTL, the cells, the benches and the model as they stood during the work, and worked cases R1 to R5 with the flash
+decks, an Icarus bench of the chop timing and about 60 model runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The flash's offset sat in the reset PMOS at the pair drains, not in the input pairs. Sensitivity runs of one
+       comparator at tt gave 10.5 mV of threshold sigma at t3 and 11.3 mV at t6: xrs3 and xrs4 (1 um by 0.13 um)
+       52% of the variance, the four input devices 29%, the latch NMOS 10% and xrs1 and xrs2 9%. At 0.13 um the
+       kit's 2 nm length draw is the largest term of a reset device, so four times the input area could not help.
+     - high
+     - Reset PMOS at 2 um by 0.5 um and latch NMOS at 4 um by 0.26 um. The same runs then gave 6.0 mV at t3 and
+       6.3 mV at t6, 86% of it from the input devices.
+     - ``make flash-offset-breakdown`` (outside CI, recorded in ``doc/design_notes.md``); ``make flash-mismatch``.
+   * - 14
+     - A static threshold error bends the quantizer, and its third harmonic lands near the band edge. With 32 model
+       draws of static offsets at the measured sigma (11.8, 12.3 and 15.7 mV), the worst SFDR read 67.6, 56.8 and
+       75.5 dB at tt, ss_cold and ff_hot at 150 kHz.
+     - high
+     - Each comparator's signal and threshold inputs are swapped together by its own chop bit every cycle, and the
+       requantizer undoes the swap on THERM, so the offsets enter the loop as noise shaped by the NTF.
+     - model_mismatch (8 samples a corner); the model Monte Carlo (``make model-monte-carlo``, 32 draws a corner at
+       150 and 165 kHz).
+   * - 21
+     - A resistively loaded preamplifier of useful gain does not fit at the flash's common mode and thresholds.
+     - low
+     - No preamplifier. The chop switches' kickback on the integ2 output and the ladder taps is measured instead.
+     - flash bench (kick_in_peak_mv, kick_in_edge_mv, kick_tap_peak_mv, kick_tap_edge_mv).
+   * - R1
+     - The first switches (1 um NMOS and 2 um PMOS at minimum length) and a 1.3 ns reset delay spread the ss_cold
+       thresholds out of line, to -172.75, -124.75, -69.75, 0.25, 69.75, 126.25 and 174.75 mV, because the gates
+       behind the switches had not recovered from the tail's kick when the latch was released. The model on those
+       thresholds read 62.4 to 63.2 dB of SNDR at ss_cold, under the 64 dB row, where the same file with nominal
+       thresholds read 70.5 dB.
+     - high
+     - Long-channel switches (NMOS 2 um by 0.5 um, PMOS 2 um by 0.2 um) and a reset delay of 2.55 ns at tt and
+       3.56 ns at ss_cold (90 fF in the delay stage). The nominal thresholds now lie within 1.25 mV of the ladder at
+       tt and ss_cold, with the resolve time at 4.0 ns at ss_cold.
+     - model bench at ss_cold (sndr row); flash bench at each corner (threshold_error_mv).
+   * - R2
+     - The flash bench drove the chop pins at 1 V for level 1 instead of the supply. At tt without mismatch it read
+       offsets of up to 2.25 mV that the circuit does not have, and at ss_cold it stopped with an output "not read",
+       because an output 10 mV under ground failed the read check.
+     - medium
+     - The pins go to the supply, and a reading counts as missing only below -0.5 V, which only the -1 left by a
+       failed meas reaches. The characterization's flash deck reads the same way. Offsets without mismatch now read
+       0 at tt and ss_cold.
+     - flash bench at tt and ss_cold without mismatch.
+   * - R3
+     - The flash bench's first kickback figures subtracted waveforms of two runs at unrelated timepoints.
+     - medium
+     - Both runs are resampled onto one 10 ps grid before the subtraction.
+     - flash bench kickback figures.
+   * - R4
+     - A reset pulse shorter than one clock period clears the applied chop bits while THERM still holds a sample
+       taken with the old bits, so that sample is undone wrongly. In an Icarus bench of 4,000 random pulses, pulses
+       of 0.2 to 80 ns gave 198 wrong INNER_T words; pulses of 31 ns or longer gave none.
+     - low
+     - RST_N must stay low for at least two clock periods with the clock running, which the README and the
+       datasheet state. A reset that short disturbs the loop anyway, and the correction stays exact because every
+       output of the logic uses the same decisions.
+     - logic_reset (resets held for several cycles).
+   * - R5
+     - The characterization measures the thresholds with the chop pins held, while in the loop about half of them
+       toggle every cycle and recharge the ladder taps. In a whole-macro deck with every bit toggling, the outer tap
+       pair sat 1.3 mV low at the next rising edge at ss_cold and 0.55 mV at ff_hot, always toward mid-scale.
+     - low
+     - Open. It is a compression of about 0.65 mV at t0 and t6 with half the bits toggling, under the 0.5 mV brackets'
+       effect on a single record. It is measured again if the static budget tightens.
+     - flash bench kick_tap_edge_mv.
+
+The reviewer found the chop bits of each sample applied to that sample for resets of 31 ns or longer released at any
+phase and THERM delays of 1.3 to 14 ns, the gates behind the switches within 18 uV of their inputs 1 ns before the
+edge at ss_cold, THERM settled 2.3 to 2.6 ns after the edge there, the chop kickback on the integ2 output at most
+0.14 mV at the next edge (72 to 97 mV at its peak, whole-macro deck at ss_cold), and no cross-correlation between
+the seven chop bits above 0.011 over lags up to 64. A model that samples 2.44 ns late, as the comparators do at
+ss_cold, read within the spread of one that samples at the edge, and overload up to +/-0.6 V and +2 dBFS recovered
+as without chopping. The whole-modulator benches and the offsets over mismatch were left to CI and to ``make
+flash-mismatch``.

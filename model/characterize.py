@@ -33,6 +33,7 @@ PARAMETERS = (
     "g_inner_refp", "g_inner_refn",
     *(f"g_corr{w}_{r}" for w in (1, 2, 4, 8) for r in ("refp", "refn", "vcm")),
     *(f"thr{k}" for k in range(7)),
+    *(f"off{k}" for k in range(7)),
 )
 
 # Static codes of the loop decks: four inner elements high and the 2-half-unit correction
@@ -51,11 +52,22 @@ LAST_WINDOW = 11
 
 # Flash search
 THRESHOLDS_NOMINAL = tuple(-0.15 + 0.05 * k for k in range(7))
-FLASH_SPAN = 0.064       # two mismatch samples of the flash bench put thresholds 21 mV off
-FLASH_STEPS = 8          # 0.5 mV brackets
+# The 24 mismatch samples of the CI run of commit e4943f5 put every threshold of the chopped flash
+# within 18.25 mV of its nominal value at both chop levels; 32 mV is about 4.9 sigma of its offset.
+# On the same 0.5 mV grid as the earlier 64 mV span in 8 steps, the nominal tt deck and the deck
+# of tt sample 1 (both chop levels) read the same thresholds in one step less. A threshold outside
+# the span fails the characterization, as one 33 to 40 mV off did before the comparator resize.
+FLASH_SPAN = 0.032
+FLASH_STEPS = 7          # 0.5 mV brackets
 FLASH_LEAD_VALUE = -0.2  # so every test follows an input 50 mV below it
 FLASH_FIRST_RISE = 10e-9
 FLASH_LEAD = 2           # the first decision after the operating point reads 1 mV off
+FLASH_SAMPLE = 25e-9     # decisions read this long after the rising edge
+CHOP_LEVELS = (0, 1)
+# On the corner's nominal models (no mismatch sample) the comparators are symmetric, and the two
+# chop levels read the same thresholds to the last bracket at every corner (CI run of commit
+# dfd0c60), so those runs bisect chop 0 alone and take every offset as zero.
+NOMINAL_CHOP_LEVELS = (0,)
 
 
 class CharacterizationError(Exception):
@@ -130,15 +142,33 @@ def figures(log, names):
 
 def read_table(path, names):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames) by name, real vectors only."""
+    lines = table_lines(path)
+    return table_columns(path, lines, 1, names)
+
+
+def read_tables(path, names):
+    """Columns of each run that a wrdata with appendwrite added to one file, split at its header lines."""
+    lines = table_lines(path)
+    starts = [index for index, line in enumerate(lines) if line == lines[0]]
+    ends = starts[1:] + [len(lines)]
+    return [table_columns(path, lines[:end], start + 1, names) for start, end in zip(starts, ends)]
+
+
+def table_lines(path):
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise CharacterizationError(f"cannot read {path}: {error.strerror}") from None
     if not lines:
         raise CharacterizationError(f"{path} is empty")
-    header = [name.lower() for name in lines[0].split()]
+    return lines
+
+
+def table_columns(path, lines, first, names):
+    """Columns of the rows lines[first:], named by the header lines[first - 1]."""
+    header = [name.lower() for name in lines[first - 1].split()]
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines[first:], start=first + 1):
         fields = line.split()
         if not fields:
             continue
@@ -361,9 +391,10 @@ def bisect(low, high, value, above):
     return (low, value) if above else (value, high)
 
 
-def flash_decisions(columns, supply, cycles):
-    """Thermometer outputs sampled 25 ns after each rising clock edge at the pin."""
-    instants = FLASH_FIRST_RISE + 0.05e-9 + (np.arange(cycles) * PERIOD) + 25e-9
+def flash_decisions(columns, supply, cycles, chop=0):
+    """True decisions of each comparator, from its output sampled FLASH_SAMPLE after each rising
+    clock edge at the pin. A chop bit of 1 inverts every output."""
+    instants = FLASH_FIRST_RISE + 0.05e-9 + (np.arange(cycles) * PERIOD) + FLASH_SAMPLE
     if instants[-1] > columns["time"][-1]:
         raise CharacterizationError("flash: the run ends before the last decision")
     result = []
@@ -371,7 +402,47 @@ def flash_decisions(columns, supply, cycles):
         level = np.interp(instants, columns["time"], columns[f"th{k}"])
         if np.any(np.abs(level - supply / 2) < 0.3 * supply):
             raise CharacterizationError(f"flash: output {k} is neither low nor high at a sample")
-        result.append(level > supply / 2)
+        result.append((level > supply / 2) ^ bool(chop))
+    return result
+
+
+def flash_values(tests):
+    """Input of each cycle of a run: FLASH_LEAD cycles of lead, then one test a threshold."""
+    return [FLASH_LEAD_VALUE] * FLASH_LEAD + list(tests)
+
+
+def flash_thresholds(runs, supply, levels=CHOP_LEVELS):
+    """Thresholds at each chop level, bisected again from the decisions of the deck's runs.
+
+    The deck bisects in its own control loop, and every run's input must be the value that
+    this bisection asks for, so a decision read differently here fails the search.
+    """
+    if len(runs) != len(levels) * FLASH_STEPS:
+        raise CharacterizationError(f"flash: {len(runs)} runs written, {len(levels) * FLASH_STEPS} expected")
+    cycles = FLASH_LEAD + 7
+    edges = FLASH_FIRST_RISE + np.arange(cycles) * PERIOD
+    result = {}
+    for index, chop in enumerate(levels):
+        brackets = [(nominal - FLASH_SPAN, nominal + FLASH_SPAN) for nominal in THRESHOLDS_NOMINAL]
+        for step in range(FLASH_STEPS):
+            columns = runs[index * FLASH_STEPS + step]
+            tests = [(low + high) / 2 for low, high in brackets]
+            applied = np.interp(edges, columns["time"], columns["vd"])
+            if np.any(np.abs(applied - flash_values(tests)) > 1e-6):
+                raise CharacterizationError(f"flash: run {step + 1} at chop {chop} tested other values than the "
+                                            "bisection asks for")
+            level = np.mean(columns["chop"])
+            if abs(level - chop * supply) > 0.01 * supply or np.ptp(columns["chop"]) > 0.01 * supply:
+                raise CharacterizationError(f"flash: run {step + 1} has its chop pins at {level:.3g} V, "
+                                            f"not chop {chop}")
+            decisions = flash_decisions(columns, supply, cycles, chop)
+            brackets = [bisect(low, high, value, decisions[k][FLASH_LEAD + k])
+                        for k, ((low, high), value) in enumerate(zip(brackets, tests))]
+        for k, ((low, high), nominal) in enumerate(zip(brackets, THRESHOLDS_NOMINAL)):
+            if low <= nominal - FLASH_SPAN or high >= nominal + FLASH_SPAN:
+                raise CharacterizationError(f"threshold {k} at chop {chop} lies outside "
+                                            f"{nominal:+.3f} +/- {FLASH_SPAN} V")
+            result[(k, chop)] = (low + high) / 2
     return result
 
 
@@ -517,7 +588,7 @@ def fixture(forced=None, rref=R_REF, vin=0.0, clock="vclk clk_src 0 0", reset="v
         "+ vrefp vrefn vcm ib2 vdda 0 integ2",
     ]
     if flash:
-        lines += ["xflash yp yn clkc th6 th5 th4 th3 th2 th1 th0 vrefp vrefn vdda 0 flash",
+        lines += ["xflash yp yn clkc th6 th5 th4 th3 th2 th1 th0 0 0 0 0 0 0 0 vrefp vrefn vdda 0 flash",
                   *(f"cl_th{k} th{k} 0 10f" for k in range(7))]
     else:
         # The comparators cost two thirds of a transient. 58 fF puts the CLKC edges within
@@ -770,20 +841,21 @@ def noise_deck(vin, band, operating_point):
     return "\n".join(lines) + "\n"
 
 
-def flash_deck(tests):
-    """One input value a cycle, after FLASH_LEAD cycles of lead."""
-    values = [FLASH_LEAD_VALUE] * FLASH_LEAD + list(tests)
-    points = [(0.0, values[0])]
-    for k, value in enumerate(values):
-        change = FLASH_FIRST_RISE + k * PERIOD - PERIOD / 2 + 0.05e-9
-        if k > 0:
-            points += [(change, values[k - 1]), (change + RAMP, value)]
-    stop = FLASH_FIRST_RISE + len(values) * PERIOD
+def flash_deck(supply, levels=CHOP_LEVELS):
+    """Every threshold bisected at each chop level in one session, with the seven chop pins
+    driven together. Each run's outputs, input and chop level go to flash.txt in turn."""
+    if tuple(levels) != tuple(range(len(levels))):
+        raise CharacterizationError(f"flash: chop levels {levels} are not 0 or 0 and 1")
+    cycles = FLASH_LEAD + 7
+    stop = FLASH_FIRST_RISE + cycles * PERIOD
     lines = [
-        "Flash decisions, one input value a cycle",
+        "Flash thresholds at both chop levels, one input value a cycle",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'cells' / 'flash.sp'}",
+        "* Trapezoidal integration gave the flash bench's thresholds and offsets at tt to the last",
+        "* bracket in three quarters of the CPU of gear.",
+        ".options method=trap",
         "vdda vdda 0 {vdd}",
         f"vrefp vrefp_src 0 {VREFP}", f"rrefp vrefp_src vrefp {R_REF}",
         f"vrefn vrefn_src 0 {VREFN}", f"rrefn vrefn_src vrefn {R_REF}",
@@ -792,22 +864,83 @@ def flash_deck(tests):
         f"vclk clk_src 0 pulse(0 {{vdd}} {FLASH_FIRST_RISE:.6e} {RAMP:.3e} {RAMP:.3e} 15.525n {PERIOD:.6e})",
         "rclk clk_src clk 50",
         "xclk clk clkc vdda 0 clkbuf",
+        "vchop chop 0 0",
         "* INPUT THROUGH THE OUTPUT RESISTANCE OF OTA2",
-        f"vdiff vd 0 {pwl(points)}",
+        f"vdiff vd 0 pwl(0 {FLASH_LEAD_VALUE} 1n {FLASH_LEAD_VALUE})",
         f"binp inps 0 v = {VCM} + 0.5*v(vd)",
         f"binn inns 0 v = {VCM} - 0.5*v(vd)",
         "rinp inps yp 1k", "rinn inns yn 1k",
-        "xflash yp yn clkc th6 th5 th4 th3 th2 th1 th0 vrefp vrefn vdda 0 flash",
+        "xflash yp yn clkc th6 th5 th4 th3 th2 th1 th0 " + " ".join(["chop"] * 7) + " vrefp vrefn vdda 0 flash",
         "cw_yp yp 0 40f", "cw_yn yn 0 40f", "cw_clkc clkc 0 30f",
         *(f"cl_th{k} th{k} 0 10f" for k in range(7)),
         ".control",
-        "save " + " ".join(f"th{k}" for k in range(7)),
-        f"tran 0.25n {stop:.6e} 0 1n",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata flash.txt " + " ".join(f"th{k}" for k in range(7)),
+        "save vd chop " + " ".join(f"th{k}" for k in range(7)),
+        "set wr_singlescale", "set wr_vecnames", "set appendwrite",
+        "* Vectors made after a run belong to its plot, so every one that must last is made here.",
+        "let low = vector(7)", "let high = vector(7)",
+        f"let values = vector({cycles})", f"let pts = vector({4 * cycles - 2})",
+        "let polarity = 0", "let step = 0", "let c = 0", "let instant = 0", "let level = 0", "let one = 0",
+        f"while polarity lt {len(levels)}",
+        f"  alter vchop dc = {supply:.6g}*polarity",
+        "  let c = 0",
+        "  while c lt 7",
+        f"    let low[c] = {THRESHOLDS_NOMINAL[0]:.6g} + {THRESHOLDS_NOMINAL[1] - THRESHOLDS_NOMINAL[0]:.6g}*c"
+        f" - {FLASH_SPAN:.6g}",
+        f"    let high[c] = low[c] + {2 * FLASH_SPAN:.6g}",
+        "    let c = c + 1",
+        "  end",
+        "  let step = 0",
+        f"  while step lt {FLASH_STEPS}",
+        "* INPUT OF EACH CYCLE, CHANGED HALF A PERIOD BEFORE ITS EDGE",
+        "    let c = 0",
+        f"    while c lt {cycles}",
+        f"      let values[c] = {FLASH_LEAD_VALUE:.6g}",
+        f"      if c ge {FLASH_LEAD}",
+        f"        let values[c] = (low[c - {FLASH_LEAD}] + high[c - {FLASH_LEAD}])/2",
+        "      end",
+        "      let c = c + 1",
+        "    end",
+        "    let pts[0] = 0",
+        "    let pts[1] = values[0]",
+        "    let c = 1",
+        f"    while c lt {cycles}",
+        f"      let instant = {FLASH_FIRST_RISE - PERIOD / 2 + 0.05e-9:.6e} + c*{PERIOD:.6e}",
+        "      let pts[4*c - 2] = instant",
+        "      let pts[4*c - 1] = values[c - 1]",
+        f"      let pts[4*c] = instant + {RAMP:.3e}",
+        "      let pts[4*c + 1] = values[c]",
+        "      let c = c + 1",
+        "    end",
+        "    alter @vdiff[pwl] = pts",
+        f"    tran 0.25n {stop:.6e} 0 1n",
+        "    wrdata flash.txt vd chop " + " ".join(f"th{k}" for k in range(7)),
+        "* BISECTION",
+        "* A failed meas keeps its old value, so the level is set to -1 first. An output",
+        "* undershoots ground by far less than that.",
+    ]
+    for k in range(7):
+        instant = FLASH_FIRST_RISE + 0.05e-9 + (FLASH_LEAD + k) * PERIOD + FLASH_SAMPLE
+        lines += [
+            "    let level = -1",
+            f"    meas tran level find v(th{k}) at={instant:.6e}",
+            "    if level lt -0.5",
+            f"      echo ERROR: output {k} not read",
+            "    end",
+            f"    let one = (level gt {supply / 2:.6g}) ne polarity",
+            "    if one",
+            f"      let high[{k}] = values[{FLASH_LEAD + k}]",
+            "    else",
+            f"      let low[{k}] = values[{FLASH_LEAD + k}]",
+            "    end",
+        ]
+    lines += [
+        "    let step = step + 1",
+        "  end",
+        "  let polarity = polarity + 1",
+        "end",
         ".endc", ".end",
     ]
-    return "\n".join(lines) + "\n", len(values)
+    return "\n".join(lines) + "\n"
 
 
 # MEASUREMENTS
@@ -1024,23 +1157,28 @@ def measure_noise(runner, vin, band=(2e5, 5e5)):
     return {"noise_in": white * math.sqrt(integ1), "noise_all": white}, spectrum, shares
 
 
-def measure_flash(runner, supply):
-    """Each threshold bisected from its nominal +/-FLASH_SPAN, one value of every threshold a run."""
-    brackets = [(nominal - FLASH_SPAN, nominal + FLASH_SPAN) for nominal in THRESHOLDS_NOMINAL]
-    for step in range(FLASH_STEPS):
-        tests = [(low + high) / 2 for low, high in brackets]
-        text, cycles = flash_deck(tests)
-        runner.run(f"flash{step + 1}", text)
-        decisions = flash_decisions(read_table(runner.folder / "flash.txt", ["time"] + [f"th{k}" for k in range(7)]),
-                                    supply, cycles)
-        brackets = [bisect(low, high, value, decisions[k][FLASH_LEAD + k])
-                    for k, ((low, high), value) in enumerate(zip(brackets, tests))]
+def flash_levels(seed):
+    """Chop levels to bisect: both in a mismatch sample, chop 0 alone on the corner's nominal
+    models, where signoff leaves SIGNOFF_SEED empty."""
+    return CHOP_LEVELS if seed else NOMINAL_CHOP_LEVELS
+
+
+def measure_flash(runner, supply, levels=CHOP_LEVELS):
+    """Each threshold at the chop levels given: with both, thr{k} their mean and off{k} half of
+    chop 0 less chop 1; with chop 0 alone, thr{k} its threshold and off{k} zero."""
+    table = runner.folder / "flash.txt"
+    table.unlink(missing_ok=True)   # appendwrite would add to an old file
+    runner.run("flash", flash_deck(supply, levels))
+    thresholds = flash_thresholds(read_tables(table, ["time", "vd", "chop"] + [f"th{k}" for k in range(7)]),
+                                  supply, levels)
+    details = {f"thr{k}_chop{chop}": value for (k, chop), value in thresholds.items()}
     result = {}
-    for k, ((low, high), nominal) in enumerate(zip(brackets, THRESHOLDS_NOMINAL)):
-        if low <= nominal - FLASH_SPAN or high >= nominal + FLASH_SPAN:
-            raise CharacterizationError(f"threshold {k} lies outside {nominal:+.3f} +/- {FLASH_SPAN} V")
-        result[f"thr{k}"] = (low + high) / 2
-    return result
+    for k in range(7):
+        at_zero = thresholds[(k, 0)]
+        at_one = thresholds.get((k, 1), at_zero)
+        result[f"thr{k}"] = (at_zero + at_one) / 2
+        result[f"off{k}"] = (at_zero - at_one) / 2
+    return result, details
 
 
 DECAP_FREQUENCY = 1e6
@@ -1119,7 +1257,8 @@ def main(argv=None):
         paths, details = measure_paths(runner, loop["vg1"], loop["vg2"], supply)
         transitions = measure_transitions(runner, loop["vg1"], loop["vg2"], supply)
         noise, spectrum, shares = measure_noise(runner, loop["vin_servo"])
-        flash = measure_flash(runner, supply)
+        levels = flash_levels(os.environ.get("SIGNOFF_SEED"))
+        flash, flash_details = measure_flash(runner, supply, levels)
         decap = measure_decap(runner)
         passives = loop_passives(ac, paths)
     except CharacterizationError as error:
@@ -1140,6 +1279,9 @@ def main(argv=None):
                                                              "ota1_a_dc", "ota2_a_dc", "noise_all", "vin_servo", "x1_op", "y_op",
                                                              "vs1_op", "vs2_op")]
     comments += [f"{name} {value:.6g}" for name, value in details.items()]
+    comments += [f"{name} {value:.6g}" for name, value in flash_details.items()]
+    if levels == NOMINAL_CHOP_LEVELS:
+        comments.append("flash bisected at chop 0 alone, on nominal models, with every offset zero")
     try:
         write_parameters(argv[0], values, comments)
     except CharacterizationError as error:

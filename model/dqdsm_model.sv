@@ -8,6 +8,7 @@ module dqdsm_model (
   output int   code,          // flash code of the last rising edge, odd within +/-7
   output real  peak_x1,
   output real  peak_y,
+  output real  y_sampled,     // integ2 output at the last rising edge
   output logic saturated      // the requantizer's B sum passed its limit after reset
 );
 
@@ -33,7 +34,8 @@ module dqdsm_model (
   real q_out[3][3];             // [from][to], differential charge into integ1
   real g_inner[3];
   real g_corr[4][3];            // [weight index][reference]
-  real thr[7];
+  real thr[7];                  // mean of the thresholds at both chop polarities
+  real off[7];                  // half of the threshold with the chop bit low less it with the bit high
 
   function automatic string transition_name(int from, int to);
     string letter[3] = '{"n", "z", "p"};
@@ -55,6 +57,7 @@ module dqdsm_model (
       names.push_back($sformatf("g_corr%0d_vcm", weight));
     end
     for (int k = 0; k < 7; k++) names.push_back($sformatf("thr%0d", k));
+    for (int k = 0; k < 7; k++) names.push_back($sformatf("off%0d", k));
   endfunction
 
   // NUMBER SYNTAX
@@ -175,7 +178,10 @@ module dqdsm_model (
       g_corr[j][REFN] = number($sformatf("g_corr%0d_refn", 1 << j));
       g_corr[j][VCM] = number($sformatf("g_corr%0d_vcm", 1 << j));
     end
-    for (int k = 0; k < 7; k++) thr[k] = number($sformatf("thr%0d", k));
+    for (int k = 0; k < 7; k++) begin
+      thr[k] = number($sformatf("thr%0d", k));
+      off[k] = number($sformatf("off%0d", k));
+    end
 
     dt = 1.0 / f_clk / SUBSTEPS;
 
@@ -208,13 +214,14 @@ module dqdsm_model (
   // REQUANTIZER
   logic       clk, rst_n;
   logic [6:0] therm, therm_sampled;
+  logic [6:0] chop;
   logic [6:0] inner_t;
   logic       out_p, out_z, out_n;
   logic [3:0] corr_p, corr_z, corr_n;
   logic [2:0] rtl_code;
 
   dq_requant requant (
-    .clk(clk), .rst_n(rst_n), .therm(therm), .inner_t(inner_t),
+    .clk(clk), .rst_n(rst_n), .therm(therm), .chop(chop), .inner_t(inner_t),
     .out_p(out_p), .out_z(out_z), .out_n(out_n),
     .corr_p(corr_p), .corr_z(corr_z), .corr_n(corr_n), .code(rtl_code)
   );
@@ -317,9 +324,19 @@ module dqdsm_model (
     return g;
   endfunction
 
-  function automatic int flash(real y);
+  // FLASH
+  // Comparator k decides against thr + off with its chop bit low and thr - off with it high,
+  // and its latch holds the decision swapped by the same bit.
+  function automatic logic [6:0] flash(real y, logic [6:0] swap);
+    logic [6:0] decision;
+    for (int k = 0; k < 7; k++)
+      decision[k] = y > (swap[k] ? thr[k] - off[k] : thr[k] + off[k]);
+    return decision;
+  endfunction
+
+  function automatic int ones_of(logic [6:0] bits);
     int ones = 0;
-    for (int k = 0; k < 7; k++) if (y > thr[k]) ones++;
+    for (int k = 0; k < 7; k++) ones += int'(bits[k]);
     return ones;
   endfunction
 
@@ -355,6 +372,7 @@ module dqdsm_model (
     code = -1;
     peak_x1 = 0.0;
     peak_y = 0.0;
+    y_sampled = 0.0;
     saturated = 0;
   end
 
@@ -363,19 +381,22 @@ module dqdsm_model (
     real x1, y, vs1, vs2, i1, i2, i2_source, g2_total, vin_total, jitter, switch_time;
     real noise_scale;
     paths_t g1, g2;
-    int ones;
+    logic [6:0] decision;
 
     x1 = output_limit(0, ota_x[0]);
     y = output_limit(1, ota_x[1]);
 
     // LOGIC EVENTS
     // The flash samples at the rising edge and its SR latches move one substep later, so
-    // the requantizer registers its state on the code before. OUT is read at the falling
-    // edge, the registered controls one substep after it.
+    // the requantizer registers its state on the code before. The chop bits are read before
+    // this edge, while they still hold the value registered at the last falling edge, which
+    // the requantizer copies at this edge to undo the swap. OUT is read at the falling edge,
+    // the registered controls one substep after it.
     if (step == 0) begin
-      ones = flash(y);
-      therm_sampled = 7'((1 << ones) - 1);
-      code = 2 * ones - 7;
+      y_sampled = y;
+      decision = flash(y, chop);
+      therm_sampled = decision ^ chop;
+      code = 2 * ones_of(decision) - 7;
       if (rst_n && (requant.b_sum > 9'sd127 || requant.b_sum < -9'sd127)) saturated = 1;
       clk = 1;
     end

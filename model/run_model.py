@@ -57,7 +57,7 @@ def coherent_bin(frequency, f_clk, codes):
 
 
 def run(params, codes=2 ** 14, settle=64, amplitude_dbfs=-3.0, frequency=150e3, dc=0.0, seed=1,
-        rc_scale=1.0, out=None, model=MODEL):
+        rc_scale=1.0, out=None, model=MODEL, trace=None):
     """Runs the model and returns its figures as a dict; raises RuntimeError when the model fails."""
     if not Path(model).exists():
         raise RuntimeError(f"{model} is not built (make model)")
@@ -77,6 +77,8 @@ def run(params, codes=2 ** 14, settle=64, amplitude_dbfs=-3.0, frequency=150e3, 
         command = [str(model), f"+params={params}", f"+codes={codes}", f"+settle={settle}",
                    f"+amplitude={amplitude:.12g}", f"+frequency={tone:.12g}", f"+dc={dc:.12g}",
                    f"+seed={seed}", f"+out={out_path}"]
+        if trace:
+            command.append(f"+trace={trace}")
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0 or "%Error" in result.stdout + result.stderr:
             message = (result.stdout + result.stderr).strip().splitlines()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flash thresholds and resolve time over mismatch, from the logs of the flash bench's samples."""
+"""Flash offsets, static thresholds, resolve time and chop kickback over mismatch, from the logs of the flash bench's samples."""
 import argparse
 import re
 import sys
@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 NOMINAL_MV = tuple(-150 + 50 * k for k in range(7))
-FIGURES = tuple(f"thr_mv_t{k}" for k in range(7)) + ("resolve_ns", "unstable_count", "wrong_count")
+KICKBACK = ("kick_in_peak_mv", "kick_in_edge_mv", "kick_tap_peak_mv", "kick_tap_edge_mv")
+FIGURES = (tuple(f"thr_mv_t{k}" for k in range(7)) + tuple(f"offset_mv_t{k}" for k in range(7))
+           + ("resolve_ns", "unstable_count", "wrong_count") + KICKBACK)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -30,6 +32,8 @@ def read_run(path):
             found[name] = float(value)
         except ValueError:
             raise ValueError(f"{path}: {name} = {value} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise ValueError(f"{path}: {name} = {value} is not finite")
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
@@ -37,18 +41,26 @@ def read_run(path):
 
 
 def summarize(runs):
-    """Mean and sigma of each threshold's error, and the worst resolve time with its run."""
+    """Sigma of each offset and pooled, mean and sigma of each static threshold error, and the
+    worst resolve time and kickback with their runs."""
     if len(runs) < 2:
         raise ValueError(f"{len(runs)} samples, a sigma needs two")
+    offsets = np.array([[run[f"offset_mv_t{k}"] for k in range(7)] for run in runs])
     errors = np.array([[run[f"thr_mv_t{k}"] - NOMINAL_MV[k] for k in range(7)] for run in runs])
-    resolve = np.array([run["resolve_ns"] for run in runs])
-    worst = int(np.argmax(resolve))
+    offset_sigma = offsets.std(axis=0, ddof=1)
+    worst = {}
+    for name in ("resolve_ns",) + KICKBACK:
+        values = np.array([run[name] for run in runs])
+        index = int(np.argmax(values))
+        worst[name] = (float(values[index]), index)
     return {
         "samples": len(runs),
-        "mean_mv": errors.mean(axis=0),
-        "sigma_mv": errors.std(axis=0, ddof=1),
-        "worst_resolve_ns": float(resolve[worst]),
-        "worst_run": worst,
+        "offset_mean_mv": offsets.mean(axis=0),
+        "offset_sigma_mv": offset_sigma,
+        "pooled_offset_sigma_mv": float(np.sqrt(np.mean(offset_sigma ** 2))),
+        "error_mean_mv": errors.mean(axis=0),
+        "error_sigma_mv": errors.std(axis=0, ddof=1),
+        "worst": worst,
         "unstable": int(sum(run["unstable_count"] for run in runs)),
         "wrong": int(sum(run["wrong_count"] for run in runs)),
     }
@@ -63,13 +75,22 @@ def sample_logs(folder):
 
 
 def report(corner, summary, logs):
-    lines = [f"{corner}: {summary['samples']} samples",
-             "| threshold | mean error (mV) | sigma (mV) |",
-             "|---|---|---|"]
+    def sample(name):
+        value, index = summary["worst"][name]
+        return value, logs[index].parent.name
+
+    lines = [f"{corner}: {summary['samples']} samples, pooled offset sigma {summary['pooled_offset_sigma_mv']:.2f} mV",
+             "| threshold | offset sigma (mV) | offset mean (mV) | static error sigma (mV) | static error mean (mV) |",
+             "|---|---|---|---|---|"]
     for k in range(7):
-        lines.append(f"| t{k} | {summary['mean_mv'][k]:+.2f} | {summary['sigma_mv'][k]:.2f} |")
-    lines.append(f"worst resolve time {summary['worst_resolve_ns']:.3f} ns ({logs[summary['worst_run']].parent.name}), "
-                 f"{summary['unstable']} unstable and {summary['wrong']} wrong decisions")
+        lines.append(f"| t{k} | {summary['offset_sigma_mv'][k]:.2f} | {summary['offset_mean_mv'][k]:+.2f} "
+                     f"| {summary['error_sigma_mv'][k]:.2f} | {summary['error_mean_mv'][k]:+.2f} |")
+    lines.append("worst resolve time {:.3f} ns ({})".format(*sample("resolve_ns")))
+    lines.append("worst kickback: input {:.2f} mV peak ({}), {:.4f} mV at the edge ({}); "
+                 "tap pair {:.2f} mV peak ({}), {:.4f} mV at the edge ({})".format(
+                     *sample("kick_in_peak_mv"), *sample("kick_in_edge_mv"),
+                     *sample("kick_tap_peak_mv"), *sample("kick_tap_edge_mv")))
+    lines.append(f"{summary['unstable']} unstable and {summary['wrong']} wrong decisions")
     return "\n".join(lines)
 
 

@@ -72,7 +72,9 @@ def error_pct(mean, ideal):
 
 def main():
     parser = argparse.ArgumentParser()
-    # the deck benches' setting; the strict one is --options method=gear --control ''
+    # trapezoidal at xtrtol 3, the start-up bench's setting; the strict one is --options method=gear --control ''.
+    # The kit-wide reltol of 1e-4 stays: at 3e-4, which the sine and offset benches take, the run at -half scale
+    # stopped with 'timestep too small' at 7.43 us at ff_hot.
     parser.add_argument("--options", default="method=trap", help=".options line of the integration setting")
     parser.add_argument("--control", default="set xtrtol=3", help="first line of the .control block, for the same")
     args = parser.parse_args()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Flash code sequences for the requantizer bench, with the model's decision and correction each cycle."""
+"""Flash code sequences for the requantizer bench, with the model's decision, correction and chop word each cycle."""
 import argparse
 import sys
 from pathlib import Path
@@ -45,13 +45,13 @@ def review_segments(seed=SEED):
 
 
 def model_rows(codes):
-    """(v, d, c) of each cycle from reset, and the peak |B| of the model."""
+    """(v, d, c, chop) of each cycle from reset, and the peak |B| of the model."""
     requantizer = Requantizer()
     rows = []
     peak_b = 0
     for v in codes:
         d, c, _ = requantizer.step(v)
-        rows.append((v, d, c))
+        rows.append((v, d, c, requantizer.chop))
         peak_b = max(peak_b, abs(requantizer.b_prev))
     if requantizer.saturated:
         raise RuntimeError("the model's B saturated on a bench sequence")
@@ -59,12 +59,15 @@ def model_rows(codes):
 
 
 def write_vectors(path, segments):
-    """One line a cycle: restart flag, v, d, c. The first line gives the number of cycles."""
+    """One line a cycle: restart flag, v, d, c and the chop word registered on its falling edge.
+
+    The first line gives the number of cycles.
+    """
     lines = []
     for _, codes in segments:
         rows, _ = model_rows(codes)
-        for index, (v, d, c) in enumerate(rows):
-            lines.append(f"{int(index == 0)} {v} {d} {c}")
+        for index, (v, d, c, chop) in enumerate(rows):
+            lines.append(f"{int(index == 0)} {v} {d} {c} {chop}")
     Path(path).write_text(f"{len(lines)}\n" + "\n".join(lines) + "\n")
     return len(lines)
 

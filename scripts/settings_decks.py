@@ -9,7 +9,8 @@ OFFSETS_UV = (0, 10, 20)          # input offsets that move the sine record's tr
 # name: (integration method, control lines)
 SETTINGS = {"gear": ("gear", []), "trap": ("trap", []), "fast": ("trap", ["set xtrtol=3"]),
             "trap_chgtol": ("trap chgtol=1e-13", ["set xtrtol=3"]),
-            "gear_chgtol": ("gear chgtol=1e-13", ["set xtrtol=3"])}
+            "gear_chgtol": ("gear chgtol=1e-13", ["set xtrtol=3"]),
+            "fast3": ("trap reltol=3e-4", ["set xtrtol=3"])}
 
 
 def variant(text, setting, vin_dc=None):

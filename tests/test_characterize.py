@@ -322,7 +322,7 @@ def test_bisect_keeps_the_half_with_the_threshold():
 
 
 def test_bisection_converges_on_a_threshold():
-    for threshold in (-0.1483, -0.2013, -0.0927):
+    for threshold in (-0.1483, -0.1787, -0.1227):
         low, high = -0.15 - ch.FLASH_SPAN, -0.15 + ch.FLASH_SPAN
         for _ in range(ch.FLASH_STEPS):
             value = (low + high) / 2
@@ -349,6 +349,158 @@ def test_flash_decisions_sample_each_cycle():
         ch.flash_decisions(columns, 1.2, 5)
 
 
+def flash_run(values, thresholds, chop, supply=1.2):
+    """Columns of one run of the flash deck: each output holds its raw decision from 2 ns after
+    every rising edge, inverted at chop 1."""
+    cycles = len(values)
+    time_points = np.arange(0, ch.FLASH_FIRST_RISE + cycles * ch.PERIOD, 0.25e-9)
+    cycle = np.floor((time_points - ch.FLASH_FIRST_RISE - 2e-9) / ch.PERIOD).astype(int)
+    held = np.where(cycle >= 0, np.asarray(values)[np.clip(cycle, 0, cycles - 1)], ch.FLASH_LEAD_VALUE)
+    applied = np.asarray(values)[np.clip(np.floor((time_points - ch.FLASH_FIRST_RISE + ch.PERIOD / 2 - 0.05e-9)
+                                                  / ch.PERIOD).astype(int), 0, cycles - 1)]
+    columns = {"time": time_points, "vd": applied, "chop": np.full_like(time_points, chop * supply)}
+    for k in range(7):
+        columns[f"th{k}"] = np.where((held > thresholds[k]) ^ bool(chop), supply, 0.0)
+    return columns
+
+
+def flash_session(thresholds_by_chop, levels=ch.CHOP_LEVELS):
+    """The runs of the flash deck, bisecting as its control loop does."""
+    runs = []
+    for chop in levels:
+        brackets = [(nominal - ch.FLASH_SPAN, nominal + ch.FLASH_SPAN) for nominal in ch.THRESHOLDS_NOMINAL]
+        for _ in range(ch.FLASH_STEPS):
+            tests = [(low + high) / 2 for low, high in brackets]
+            runs.append(flash_run(ch.flash_values(tests), thresholds_by_chop[chop], chop))
+            brackets = [(low, value) if value > threshold else (value, high)
+                        for (low, high), value, threshold in zip(brackets, tests, thresholds_by_chop[chop])]
+    return runs
+
+
+def write_session(path, runs):
+    names = ["time", "vd", "chop"] + [f"th{k}" for k in range(7)]
+    lines = []
+    for columns in runs:
+        lines.append(" " + "  ".join(f"{name:<14}" for name in names))
+        lines += [" " + "  ".join(f"{columns[name][row]: .8e}" for name in names)
+                  for row in range(len(columns["time"]))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Comparator 2 sits 10 mV high with its chop bit low and 10 mV low with it high.
+CHOP0 = (-0.1483, -0.1102, -0.0401, 0.0031, 0.0466, 0.1112, 0.1523)
+CHOP1 = (-0.1507, -0.0954, -0.0599, -0.0019, 0.0534, 0.0991, 0.1471)
+
+
+def test_flash_thresholds_at_both_chop_levels():
+    found = ch.flash_thresholds(flash_session((CHOP0, CHOP1)), 1.2)
+    for k in range(7):
+        assert found[(k, 0)] == pytest.approx(CHOP0[k], abs=0.25e-3)
+        assert found[(k, 1)] == pytest.approx(CHOP1[k], abs=0.25e-3)
+
+
+class FlashRunner:
+    def __init__(self, folder, thresholds_by_chop, levels=ch.CHOP_LEVELS):
+        self.folder = Path(folder)
+        self.thresholds_by_chop = thresholds_by_chop
+        self.levels = levels
+        self.decks = []
+
+    def run(self, name, text):
+        self.decks.append(text)
+        write_session(self.folder / "flash.txt", flash_session(self.thresholds_by_chop, self.levels))
+        return ""
+
+
+def test_measure_flash_gives_mean_threshold_and_signed_offset(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "flash.txt").write_text("left from an earlier run\n")
+    runner = FlashRunner(tmp_path, (CHOP0, CHOP1))
+    result, details = ch.measure_flash(runner, 1.2)
+    assert len(runner.decks) == 1
+    assert result["thr2"] == pytest.approx(-0.050, abs=0.25e-3)
+    assert result["off2"] == pytest.approx(+0.0099, abs=0.25e-3)
+    assert result["off5"] == pytest.approx(+0.0061, abs=0.25e-3)
+    assert result["off1"] == pytest.approx(-0.0074, abs=0.25e-3)
+    assert details["thr2_chop0"] == pytest.approx(-0.0401, abs=0.25e-3)
+    assert details["thr2_chop1"] == pytest.approx(-0.0599, abs=0.25e-3)
+
+
+def test_nominal_models_bisect_chop_zero_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    assert ch.flash_levels("") == (0,)
+    assert ch.flash_levels(None) == (0,)
+    assert ch.flash_levels("3") == (0, 1)
+    runner = FlashRunner(tmp_path, (CHOP0, CHOP1), levels=(0,))
+    result, details = ch.measure_flash(runner, 1.2, (0,))
+    assert "while polarity lt 1" in runner.decks[0]
+    assert result["thr2"] == pytest.approx(CHOP0[2], abs=0.25e-3)
+    assert all(result[f"off{k}"] == 0 for k in range(7))
+    assert "thr2_chop1" not in details
+    # a session of both levels is not one of chop 0 alone
+    with pytest.raises(CharacterizationError, match="runs written"):
+        ch.flash_thresholds(flash_session((CHOP0, CHOP1)), 1.2, (0,))
+    with pytest.raises(CharacterizationError, match="not 0 or 0 and 1"):
+        ch.flash_deck(1.2, (1,))
+
+
+def test_flash_deck_drives_every_chop_pin_from_one_source(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = ch.flash_deck(1.2)
+    instance = next(line for line in text.splitlines() if line.startswith("xflash"))
+    assert instance.split()[11:18] == ["chop"] * 7
+    assert sum(line.strip().startswith("tran ") for line in text.splitlines()) == 1
+    assert "set appendwrite" in text
+    assert "alter vchop dc = 1.2*polarity" in text
+
+
+def test_flash_thresholds_reject_a_run_off_the_bisection():
+    runs = flash_session((CHOP0, CHOP1))
+    # the deck read comparator 4 (0.0534 V) the other way after its first test at chop 1 (0.05 V),
+    # so its second test went half a span below that instead of half a span above
+    second = runs[ch.FLASH_STEPS + 1]["vd"]
+    right, wrong = 0.05 + ch.FLASH_SPAN / 2, 0.05 - ch.FLASH_SPAN / 2
+    assert np.count_nonzero(np.abs(second - right) < 1e-9) > 0
+    second[np.abs(second - right) < 1e-9] = wrong
+    with pytest.raises(CharacterizationError, match="other values"):
+        ch.flash_thresholds(runs, 1.2)
+
+
+def test_flash_thresholds_reject_missing_runs_and_swapped_chop_levels():
+    runs = flash_session((CHOP0, CHOP1))
+    with pytest.raises(CharacterizationError, match="runs written"):
+        ch.flash_thresholds(runs[:-1], 1.2)
+    swapped = runs[ch.FLASH_STEPS:] + runs[:ch.FLASH_STEPS]
+    with pytest.raises(CharacterizationError, match="chop"):
+        ch.flash_thresholds(swapped, 1.2)
+
+
+def test_flash_thresholds_reject_one_out_of_the_span():
+    far = list(CHOP1)
+    far[6] = 0.15 + ch.FLASH_SPAN + 0.002
+    with pytest.raises(CharacterizationError, match="threshold 6 at chop 1"):
+        ch.flash_thresholds(flash_session((CHOP0, far)), 1.2)
+
+
+def test_read_tables_splits_runs_and_fails_on_a_garbled_one(tmp_path):
+    path = tmp_path / "flash.txt"
+    runs = flash_session((CHOP0, CHOP1))
+    write_session(path, runs[:3])
+    tables = ch.read_tables(path, ["time", "vd", "th0"])
+    assert len(tables) == 3
+    assert np.allclose(tables[2]["vd"], runs[2]["vd"])
+    lines = path.read_text().splitlines()
+    lines[-5] = lines[-5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CharacterizationError, match="not a number"):
+        ch.read_tables(path, ["time", "vd", "th0"])
+    with pytest.raises(CharacterizationError, match="cannot read"):
+        ch.read_tables(tmp_path / "none.txt", ["time"])
+
+
 # PARAMETER FILE
 
 def full_parameters():
@@ -361,7 +513,7 @@ def test_parameter_file_round_trip(tmp_path):
     text = path.read_text()
     assert text.startswith("# corner tt\n")
     assert ch.read_parameters(path) == full_parameters()
-    assert len(ch.PARAMETERS) == len(set(ch.PARAMETERS)) == 62
+    assert len(ch.PARAMETERS) == len(set(ch.PARAMETERS)) == 69
 
 
 def test_parameter_file_rejects_missing_unknown_repeated_and_garbled(tmp_path):
@@ -372,11 +524,11 @@ def test_parameter_file_rejects_missing_unknown_repeated_and_garbled(tmp_path):
     path = tmp_path / "b.params"
     ch.write_parameters(path, full_parameters())
     text = path.read_text()
-    last = f"thr6 {len(ch.PARAMETERS)}"
+    last = f"off6 {len(ch.PARAMETERS)}"
     assert last in text
-    for bad, message in ((text + "thr7 0.2\n", "unknown"), (text + "thr6 0.2\n", "repeated"),
-                         (text.replace(last, "thr6"), "name and a value"),
-                         (text.replace(last, "thr6 6O"), "could not convert"),
+    for bad, message in ((text + "off7 0.2\n", "unknown"), (text + "off6 0.2\n", "repeated"),
+                         (text.replace(last, "off6"), "name and a value"),
+                         (text.replace(last, "off6 6O"), "could not convert"),
                          (text.replace(last + "\n", ""), "missing")):
         path.write_text(bad)
         with pytest.raises(ValueError, match=message):
@@ -390,29 +542,40 @@ def test_flash_mismatch_statistics_of_three_samples():
     assert [log.parent.name for log in logs] == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
     summary = flash_mismatch.summarize([flash_mismatch.read_run(log) for log in logs])
     assert summary["samples"] == 3
-    assert summary["mean_mv"][0] == pytest.approx(0.0, abs=1e-12)
-    assert summary["sigma_mv"][0] == pytest.approx(2.0)
-    assert summary["mean_mv"][3] == pytest.approx(2.0)
-    assert summary["sigma_mv"][3] == pytest.approx(1.0)
-    assert summary["mean_mv"][6] == pytest.approx(2.0)
-    assert summary["sigma_mv"][6] == pytest.approx(2.0)
-    assert summary["worst_resolve_ns"] == pytest.approx(2.4)
-    assert logs[summary["worst_run"]].parent.name == "tt_sample_2"
+    assert summary["error_mean_mv"][0] == pytest.approx(0.0, abs=1e-12)
+    assert summary["error_sigma_mv"][0] == pytest.approx(2.0)
+    assert summary["error_mean_mv"][3] == pytest.approx(2.0)
+    assert summary["error_sigma_mv"][3] == pytest.approx(1.0)
+    assert summary["error_mean_mv"][6] == pytest.approx(2.0)
+    assert summary["error_sigma_mv"][6] == pytest.approx(2.0)
+    # offsets of t0 and t3 are +/-3 and +/-4 mV about zero, t6 is 1 mV in every sample
+    assert summary["offset_sigma_mv"][0] == pytest.approx(3.0)
+    assert summary["offset_sigma_mv"][3] == pytest.approx(4.0)
+    assert summary["offset_sigma_mv"][6] == pytest.approx(0.0, abs=1e-12)
+    assert summary["offset_mean_mv"][6] == pytest.approx(1.0)
+    assert summary["pooled_offset_sigma_mv"] == pytest.approx((25 / 7) ** 0.5)
+    assert summary["worst"]["resolve_ns"] == (pytest.approx(2.4), 1)
     assert summary["wrong"] == 1
     text = flash_mismatch.report("tt", summary, logs)
-    assert "| t3 | +2.00 | 1.00 |" in text
+    assert "| t3 | 4.00 | +0.00 | 1.00 | +2.00 |" in text
+    assert "pooled offset sigma 1.89 mV" in text
     assert "2.400 ns (tt_sample_2)" in text
+    assert "input 45.00 mV peak (tt_sample_10), 0.0300 mV at the edge (tt_sample_2)" in text
+    assert "tap pair 2.50 mV peak (tt_sample_2), 0.3000 mV at the edge (tt_sample_10)" in text
 
 
-def test_flash_mismatch_worst_resolve_in_either_order():
+def test_flash_mismatch_worst_in_either_order():
     runs = [flash_mismatch.read_run(log) for log in flash_mismatch.sample_logs(CASES / "flash_mismatch")]
-    assert flash_mismatch.summarize(runs)["worst_resolve_ns"] == pytest.approx(2.4)
-    assert flash_mismatch.summarize(runs[::-1])["worst_resolve_ns"] == pytest.approx(2.4)
-    assert flash_mismatch.summarize(runs[::-1])["worst_run"] == 1
+    for order, second in ((runs, 1), (runs[::-1], 1)):
+        worst = flash_mismatch.summarize(order)["worst"]
+        assert worst["resolve_ns"] == (pytest.approx(2.4), second)
+        assert worst["kick_tap_peak_mv"] == (pytest.approx(2.5), second)
+    assert flash_mismatch.summarize(runs)["worst"]["kick_in_peak_mv"] == (pytest.approx(45), 2)
+    assert flash_mismatch.summarize(runs[::-1])["worst"]["kick_in_peak_mv"] == (pytest.approx(45), 0)
 
 
-def test_flash_mismatch_rejects_missing_figures_and_folders():
-    with pytest.raises(ValueError, match="resolve_ns"):
+def test_flash_mismatch_rejects_missing_figures_and_folders(tmp_path):
+    with pytest.raises(ValueError, match="no resolve_ns$"):
         [flash_mismatch.read_run(log) for log in flash_mismatch.sample_logs(CASES / "flash_mismatch_garbled")]
     with pytest.raises(ValueError, match="no sample logs"):
         flash_mismatch.sample_logs(CASES / "no_such_folder")
@@ -420,6 +583,14 @@ def test_flash_mismatch_rejects_missing_figures_and_folders():
         flash_mismatch.summarize([flash_mismatch.read_run(CASES / "flash_mismatch/spec/flash/tt_sample_1/run.log")])
     with pytest.raises(SystemExit):
         flash_mismatch.main([f"tt={CASES / 'flash_mismatch_garbled'}"])
+    text = (CASES / "flash_mismatch/spec/flash/tt_sample_1/run.log").read_text()
+    for bad, message in ((text.replace("offset_mv_t4 = 0", "offset_mv_t4 = 0.x"), "not a number"),
+                         (text.replace("kick_tap_edge_mv = 0.2", "kick_tap_edge_mv = nan"), "not finite"),
+                         (text + "offset_mv_t4 = 1\n", "twice")):
+        path = tmp_path / "run.log"
+        path.write_text(bad)
+        with pytest.raises(ValueError, match=message):
+            flash_mismatch.read_run(path)
 
 
 class SweepRunner:

@@ -73,6 +73,10 @@ def write_variant(tmp_path, edit):
     (lambda lines: [line for line in lines if not line.startswith("g12 ")], "g12 is missing"),
     (lambda lines: lines + ["g13 1e-5"], "unknown parameter g13"),
     (lambda lines: lines + ["thr3 0.0"], "thr3 given twice"),
+    (lambda lines: [line for line in lines if not line.startswith("off4 ")], "off4 is missing"),
+    (lambda lines: lines + ["off7 0.0"], "unknown parameter off7"),
+    (lambda lines: lines + ["off0 0.0"], "off0 given twice"),
+    (lambda lines: with_value(lines, "off2", "3m"), "off2 is not a number"),
     (lambda lines: with_value(lines, "rz", "5.18k"), "rz is not a number"),
     (lambda lines: with_value(lines, "vg1", "0.6.1"), "vg1 is not a number"),
     (lambda lines: with_value(lines, "c1", "4.46e-12 4.46e-12"), "expected a name and a value"),
@@ -156,3 +160,49 @@ def test_transition_charge_acts_as_input_current(model, tmp_path, charge):
     # one charge a cycle is an input of q f_clk / g_in, and code 7 stands for 0.5 V
     expected = charge * values["f_clk"] / values["g_in"] / 0.5
     assert mean == pytest.approx(expected, rel=0.15)
+
+
+# CHOPPED COMPARATORS
+
+def with_offsets(tmp_path, base, changes, name="offsets.params"):
+    lines = []
+    for line in base.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in changes:
+            line = f"{words[0]} {float(words[1]) + changes[words[0]]:.9g}"
+        lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_each_decision_takes_the_offset_sign_of_its_chop_bit(model, tmp_path):
+    signs = (1, -1, 1, -1, 1, -1, 1)
+    path = with_offsets(tmp_path, NOMINAL, {f"off{k}": 0.02 * signs[k] for k in range(7)})
+    trace = tmp_path / "trace.txt"
+    run_model.run(path, codes=4096, model=model, trace=trace)
+    values = run_model.read_parameters(path)
+    threshold = np.array([values[f"thr{k}"] for k in range(7)])
+    offset = np.array([values[f"off{k}"] for k in range(7)])
+    rows = [line.split() for line in trace.read_text().splitlines()]
+    assert len(rows) == 4096
+    y = np.array([float(row[0]) for row in rows])
+    # the bits are printed most significant first, comparator 6 to 0
+    chop = np.array([[int(row[1][6 - k]) for k in range(7)] for row in rows])
+    decisions = np.array([[int(row[2][6 - k]) for k in range(7)] for row in rows])
+    assert 0.4 < chop.mean() < 0.6
+    expected = y[:, None] > threshold + offset * (1 - 2 * chop)
+    swapped = y[:, None] > threshold - offset * (1 - 2 * chop)
+    # the requantizer's decisions follow the chop bits it undoes, and the swapped rule would
+    # differ in hundreds of samples
+    assert np.array_equal(decisions, expected)
+    assert np.count_nonzero(decisions != swapped) > 300
+
+
+def test_chopped_offset_makes_no_spur_where_a_static_one_does(model, tmp_path):
+    # 25 mV on t4 of the ideal loop (86.8 dB with ideal thresholds): static 71.5 dB,
+    # chopped 84.8 dB
+    static = run_model.run(with_offsets(tmp_path, IDEAL, {"thr4": 0.025}, "static.params"), model=model)
+    chopped = run_model.run(with_offsets(tmp_path, IDEAL, {"off4": 0.025}, "chopped.params"), model=model)
+    assert static["sfdr_db"] < 75.0
+    assert chopped["sfdr_db"] > 81.0

@@ -21,9 +21,11 @@ export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.7
 
 # CLOCK TREE
-# Liberty's fanout limit of 8 binds the tree as well.
+# Liberty's fanout limit of 8 binds the tree as well. With the chop sequence's registers
+# (85 in all) a distance of 100 um left the root driving 16 leaf buffers, and 50 um adds a
+# level between them.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # ROUTING
 # The platform's tracks miss the cells' grid, so tracks and layer adjustment are our own.

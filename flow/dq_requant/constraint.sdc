@@ -22,10 +22,10 @@ set outer [get_ports {out_p out_z out_n}]
 set_output_delay -clock clk -clock_fall -max 0.3 $outer
 set_output_delay -clock clk -clock_fall -min -0.2 $outer
 
-# INNER AND CORRECTION CONTROLS
-# Registered on the falling edge here and driving the DAC switches directly, so each must
-# arrive within 2 ns of the edge that launched it.
-set controls [get_ports {inner_t[*] corr_p[*] corr_z[*] corr_n[*] code[*]}]
+# INNER AND CORRECTION CONTROLS, CHOP BITS
+# Registered on the falling edge here and driving the DAC switches and the comparators' cross
+# switches directly, so each must arrive within 2 ns of the edge that launched it.
+set controls [get_ports {inner_t[*] corr_p[*] corr_z[*] corr_n[*] code[*] chop[*]}]
 set_output_delay -clock clk -clock_fall -max 29.25 $controls
 set_output_delay -clock clk -clock_fall -min 0 $controls
 

@@ -6,10 +6,12 @@ module requant_bench;
   localparam real HALF = PERIOD / 2;
   localparam real THERM_DELAY = 1.3;      // SR latches after the rising edge
   localparam int SHOWN = 10;
+  localparam logic [30:0] CHOP_SEED = 31'h2B6D1F35;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic [6:0] therm = 7'b0000111;
+  logic [6:0] chop;
   logic [6:0] inner_t;
   logic out_p, out_z, out_n;
   logic [3:0] corr_p, corr_z, corr_n;
@@ -40,6 +42,10 @@ module requant_bench;
   // STATE SEEN AT THE PINS
   int seen_a = 0;
   int seen_b = 0;
+
+  // REFERENCE CHOP SEQUENCE
+  logic [30:0] ref_lfsr = CHOP_SEED;
+  logic [6:0] ref_chop = '0;
 
   function automatic int magnitude(input int x);
     return x < 0 ? -x : x;
@@ -72,6 +78,16 @@ module requant_bench;
     ref_b2 = ref_b;
     ref_b = b > 127 ? 127 : (b < -127 ? -127 : b);
     ref_a = a;
+  endtask
+
+  // Seven steps of x^31 + x^28 + 1, one bit at a time, the first for comparator 0.
+  task automatic advance_chop();
+    logic fresh;
+    for (int j = 0; j < 7; j++) begin
+      fresh = ref_lfsr[30] ^ ref_lfsr[27];
+      ref_lfsr = {ref_lfsr[29:0], fresh};
+      ref_chop[j] = fresh;
+    end
   endtask
 
   // A cycle counts once however many of its checks fail.
@@ -147,31 +163,39 @@ module requant_bench;
   endfunction
 
   // ONE CYCLE
-  // The state moves on the rising edge, THERM follows 1.3 ns later, OUT is combinational and
-  // is checked before the falling edge and again before the next rising edge, and the
-  // controls are read after the falling edge that registers them.
+  // The bench plays the flash. Each comparator samples with the chop bit that the DUT presents
+  // at the rising edge, and THERM follows 1.3 ns later with those bits swapped. The state
+  // moves on the rising edge, OUT is combinational and is checked before the falling edge and
+  // again before the next rising edge, and the controls and the next chop word are read after
+  // the falling edge that registers them.
   task automatic run_cycle(input int v, input bit restart, input bit from_model, input int model_d,
-                           input int model_c);
+                           input int model_c, input int model_chop);
     int d, a, c, b, seen_d, seen_c, a_before;
     logic [3:0] want_mag;
     logic [2:0] outer;
+    logic [6:0] swap;
 
+    cycle_failed = 1'b0;
     @(posedge clk);
     if (restart) begin
       #0.5 rst_n = 1'b0;
       @(posedge clk);
+      swap = chop;
       #0.5 rst_n = 1'b1;
       ref_a = 0;
       ref_b = 0;
       ref_b2 = 0;
       seen_a = 0;
       seen_b = 0;
-      #(THERM_DELAY - 0.5) therm = therm_of(v);
+      ref_lfsr = CHOP_SEED;
+      ref_chop = '0;
+      #(THERM_DELAY - 0.5) therm = therm_of(v) ^ swap;
     end else begin
-      #(THERM_DELAY) therm = therm_of(v);
+      swap = chop;
+      #(THERM_DELAY) therm = therm_of(v) ^ swap;
     end
+    if (swap !== ref_chop) fail($sformatf("chop %b at the rising edge, want %b", swap, ref_chop));
 
-    cycle_failed = 1'b0;
     reference_cycle(v, d, a, c, b);
     if (from_model && (model_d != d || model_c != c))
       fail($sformatf("model d %0d c %0d, reference d %0d c %0d at v %0d", model_d, model_c, d, c, v));
@@ -183,12 +207,16 @@ module requant_bench;
     seen_d = int'(out_p) - int'(out_n);
     outer = {out_p, out_z, out_n};
 
-    // controls after the falling edge
+    // controls and chop word after the falling edge
     @(negedge clk);
     #1;
+    advance_chop();
+    if (chop !== ref_chop) fail($sformatf("chop %b, want %b", chop, ref_chop));
+    if (from_model && 7'(model_chop) != ref_chop)
+      fail($sformatf("model chop %b, reference %b", 7'(model_chop), ref_chop));
     want_mag = 4'(magnitude(c));
     if (magnitude(c) > 15) fail($sformatf("reference correction %0d beyond 15 half units", c));
-    if (inner_t !== therm) fail($sformatf("inner_t %b, therm %b", inner_t, therm));
+    if (inner_t !== therm_of(v)) fail($sformatf("inner_t %b, want %b at v %0d", inner_t, therm_of(v), v));
     if (code !== 3'((v + 7) / 2)) fail($sformatf("code %0d at v %0d", code, v));
     if (corr_p !== (c > 0 ? want_mag : 4'b0000) || corr_n !== (c < 0 ? want_mag : 4'b0000)
         || corr_z !== ~want_mag)
@@ -224,17 +252,17 @@ module requant_bench;
 
   // MODEL VECTORS
   task automatic run_vectors(input string path);
-    int handle, count, status, restart, v, d, c;
+    int handle, count, status, restart, v, d, c, word;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "cannot open %s", path);
     status = $fscanf(handle, "%d\n", count);
     if (status != 1 || count <= 0) $fatal(1, "no cycle count at the top of %s", path);
     for (int line = 0; line < count; line++) begin
-      status = $fscanf(handle, "%d %d %d %d\n", restart, v, d, c);
-      if (status != 4 || (restart != 0 && restart != 1) || v % 2 == 0 || v > 7 || v < -7
-          || d > 1 || d < -1 || (line == 0 && restart != 1))
+      status = $fscanf(handle, "%d %d %d %d %d\n", restart, v, d, c, word);
+      if (status != 5 || (restart != 0 && restart != 1) || v % 2 == 0 || v > 7 || v < -7
+          || d > 1 || d < -1 || word < 0 || word > 127 || (line == 0 && restart != 1))
         $fatal(1, "garbled line %0d of %s", line + 2, path);
-      run_cycle(v, restart == 1, 1'b1, d, c);
+      run_cycle(v, restart == 1, 1'b1, d, c, word);
     end
     status = $fscanf(handle, "%d", v);
     if (status == 1) $fatal(1, "%s holds more than its %0d cycles", path, count);
@@ -257,7 +285,7 @@ module requant_bench;
     while (cycles < total_cycles) begin
       int v;
       v = seeded_code();
-      run_cycle(v, restart_next, 1'b0, 0, 0);
+      run_cycle(v, restart_next, 1'b0, 0, 0, 0);
       restart_next = 1'b0;
     end
 

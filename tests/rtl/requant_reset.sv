@@ -3,11 +3,14 @@
 module requant_reset;
 
   localparam real HALF = 15.625;
-  localparam logic [24:0] RESET_VALUE = {7'b0000111, 3'b010, 4'b0000, 4'b1111, 4'b0000, 3'd3};
+  localparam int BITS = 32;
+  localparam logic [BITS-1:0] RESET_VALUE = {7'b0000000, 7'b0000111, 3'b010, 4'b0000, 4'b1111, 4'b0000, 3'd3};
+  localparam int WORDS = 16;
 
   logic clk = 1'b0;
   logic rst_n;                       // unknown until the supply is up
   logic [6:0] therm = 7'bxxxxxxx;
+  logic [6:0] chop;
   logic [6:0] inner_t;
   logic out_p, out_z, out_n;
   logic [3:0] corr_p, corr_z, corr_n;
@@ -18,11 +21,12 @@ module requant_reset;
   int unknowns = 0;
   int checks = 0;
 
-  function automatic logic [24:0] outputs();
-    return {inner_t, out_p, out_z, out_n, corr_p, corr_z, corr_n, code};
+  function automatic logic [BITS-1:0] outputs();
+    return {chop, inner_t, out_p, out_z, out_n, corr_p, corr_z, corr_n, code};
   endfunction
 
   function automatic string bit_name(input int index);
+    if (index >= 25) return $sformatf("chop[%0d]", index - 25);
     if (index >= 18) return $sformatf("inner_t[%0d]", index - 18);
     if (index == 17) return "out_p";
     if (index == 16) return "out_z";
@@ -33,19 +37,57 @@ module requant_reset;
     return $sformatf("code[%0d]", index);
   endfunction
 
+  // CHOP WORDS OF THE TWIN
+  // The sequence restarts from the seed at every release, the first word on the first falling edge.
+  logic [6:0] words [WORDS];
+  logic [6:0] chop_expected = '0;
+  int word_index = 0;
+
+  task automatic read_words();
+    string path;
+    int handle, status;
+    if (!$value$plusargs("words=%s", path)) $fatal(1, "no +words file of the twin's chop words");
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot open %s", path);
+    for (int k = 0; k < WORDS; k++) begin
+      status = $fscanf(handle, "%b\n", words[k]);
+      if (status != 1 || $isunknown(words[k])) $fatal(1, "garbled word %0d in %s", k + 1, path);
+    end
+    $fclose(handle);
+  endtask
+
+  always @(rst_n) begin
+    if (rst_n !== 1'b1) begin
+      chop_expected = '0;
+      word_index = 0;
+    end
+  end
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1) begin
+      if (word_index == WORDS) $fatal(1, "more than %0d falling edges after a release", WORDS);
+      chop_expected = words[word_index];
+      word_index++;
+    end
+  end
+
   // Every bit must be 0 or 1, and in reset it must hold its reset value, so a wrong reset
-  // value is counted here as well.
+  // value is counted here as well. Out of reset the chop bits must follow the twin's words.
   task automatic check(input string when, input bit in_reset);
-    logic [24:0] now;
+    logic [BITS-1:0] now;
     now = outputs();
     checks++;
-    for (int i = 0; i < 25; i++) begin
+    for (int i = 0; i < BITS; i++) begin
       if (now[i] !== 1'b0 && now[i] !== 1'b1) begin
         unknowns++;
         $display("%s: %s is %b", when, bit_name(i), now[i]);
       end else if (in_reset && now[i] !== RESET_VALUE[i]) begin
         unknowns++;
         $display("%s: %s is %b, reset value %b", when, bit_name(i), now[i], RESET_VALUE[i]);
+      end else if (!in_reset && i >= 25 && now[i] !== chop_expected[i - 25]) begin
+        unknowns++;
+        $display("%s: %s is %b, twin's word %0d is %b", when, bit_name(i), now[i], word_index,
+                 chop_expected);
       end
     end
   endtask
@@ -80,6 +122,8 @@ module requant_reset;
   endtask
 
   initial begin
+    read_words();
+
     // POWER-UP, THERM UNKNOWN, CLOCK LOW
     #1 rst_n = 1'b0;
     #1 check("power-up, clock low, therm x", 1'b1);
@@ -120,7 +164,7 @@ module requant_reset;
     #2 rst_n = 1'b1;
     run_codes(4, "after the last release");
 
-    $display("%0d checks of 25 output bits", checks);
+    $display("%0d checks of %0d output bits", checks, BITS);
     $display("unknowns = %0d", unknowns);
     $finish;
   end

@@ -5,6 +5,7 @@ module requant_selfcheck;
   logic clk = 1'b1;
   logic rst_n = 1'b0;
   logic [6:0] therm = 7'b0001111;
+  logic [6:0] chop;
   logic [6:0] inner_t;
   logic out_p, out_z, out_n;
   logic [3:0] corr_p, corr_z, corr_n;
@@ -69,11 +70,28 @@ module requant_selfcheck;
     return v;
   endfunction
 
+  // FLASH
+  // The comparators sample the held code at the rising edge with the chop bits presented then,
+  // and THERM follows 3 ns later with each bit swapped by its chop bit.
+  int level = 1;
+  int sample = 1;
+  logic [6:0] swap = '0;
+
+  always @(posedge clk) begin
+    sample = level;
+    swap = chop;
+    #3 therm = therm_of(sample) ^ swap;
+  end
+
   // CHECKS AFTER EACH FALLING EDGE
   always @(negedge clk) begin
     #1;
     if (rst_n) begin
       int a_now, b_now, corr_half, onehot;
+      if (code !== 3'((sample + 7) / 2) || inner_t !== therm_of(sample)) begin
+        failures++;
+        $display("FAIL cycle %0d: code %0d, inner_t %b at v %0d", cycles, code, inner_t, sample);
+      end
       // A[n] and B[n] are registered at the next rising edge, so they are read before the register
       a_now = int'(dut.a_next);
       b_now = int'(dut.b_next);
@@ -104,11 +122,11 @@ module requant_selfcheck;
     end
   end
 
-  // one flash code a cycle, changing 3 ns after the rising edge as the SR latches give it
+  // one flash code a cycle, set clear of the flash's edges
   task automatic apply(input int v);
-    therm = therm_of(v);
+    level = v;
     @(posedge clk);
-    #3;
+    #1;
   endtask
 
   task automatic restart;
@@ -121,7 +139,7 @@ module requant_selfcheck;
 
   // hold the first code of a sequence through reset
   task automatic restart_at(input int v);
-    therm = therm_of(v);
+    level = v;
     restart();
   endtask
 

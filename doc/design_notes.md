@@ -95,6 +95,18 @@ registers hold A[n-1] and B[n-1] until the rising edge. In the co-simulation d_c
 standard-cell flip-flop's clock-to-output time at a few tens of fF (0.29 to 0.45 ns in the kit's typical and slow
 Liberty) with its pin buffer, in place of the 1 ns default.
 
+The logic also draws the comparators' chop bits. A PRBS31 LFSR (x^31 + x^28 + 1, seed 2B6D1F35 hex) advances seven
+steps a cycle, and its seven new bits, one for each comparator, are registered on CHOP[6:0] at the falling edge, so
+the swap switches have the low phase to settle before the rising edge that samples with them. Every new bit comes
+from bits of earlier cycles, so the seven steps are seven XOR gates. At the rising edge the logic copies CHOP into
+chop_applied, the bits that THERM will carry from 2.5 to 4 ns later until the next rising edge, and every use of
+THERM (the state, OUT, INNER_T and CODE) takes THERM XOR chop_applied, the comparators' true decisions. Between the
+rising edge and THERM settling the decisions mix the new bits with the old THERM, and only OUT, which nothing
+registers until the falling edge, sees them. Reset clears CHOP and chop_applied and loads the seed. A reset pulse
+that does not span a rising edge clears chop_applied while THERM still holds a sample taken with the old bits, which
+is then undone wrongly for one cycle, so RST_N must stay low for at least two clock periods with the clock running
+(an Icarus bench of 4,000 random pulses found no error from 31 ns up, in the review of the change).
+
 ## Requantizer checks
 
 Three command benches judge the logic, each at one corner because no analog corner bears on it.
@@ -106,19 +118,29 @@ Three command benches judge the logic, each at one corner because no analog corn
   codes. The rest is a seeded run checked against the bench's own copy of the equations. Every cycle it checks
   OUT_P/Z/N, INNER_T, the correction controls and CODE at their edges, that OUT holds until the next rising edge,
   and, from A and B tracked at the pins, that c + A[n] + A[n-1] = 0, |A| <= 8 and that B never needs clamping. It
-  prints `failures` and the first ten failing cycles, in about 35 CPU seconds.
+  prints `failures` and the first ten failing cycles, in about 35 CPU seconds. The bench plays the flash: at
+  each rising edge it reads CHOP and presents THERM 1.3 ns later as the true thermometer with each bit swapped by
+  its chop bit, and it checks CHOP every cycle against the twin's words and its own bit-serial LFSR. With the swap
+  left undone, or undone with the bits of the next or of the last sample, it read 9,999,589 to 9,999,759 failures
+  (scratch copies of the RTL).
 - logic_reset (`tests/rtl/requant_reset.sv`, Icarus) asserts reset at power-up with THERM unknown, with the clock
   running, in both clock phases, and releases it in both phases followed by real codes. Every output bit must be 0
-  or 1, and at its reset value while reset is held (OUT_Z high, CORR_Z all high). It counts 55 checks of 25 bits.
+  or 1, and at its reset value while reset is held (OUT_Z high, CORR_Z all high, CHOP low), and after every
+  release CHOP must follow the twin's first 16 words from the seed. It counts 55 checks of 32 bits.
 - logic_flow (`scripts/logic_flow.py`, `flow/dq_requant/`) takes the RTL through the kit's stock OpenROAD flow to
   routing with CORNERS = slow fast, then times the routed design in one OpenSTA session a corner with a 5% derate.
   THERM and RST_N arrive 1.3 to 6.5 ns after the rising edge. OUT_P/Z/N are timed to the falling edge with 0.3 ns
   of setup and 0.2 ns of hold for dac_tri's flip-flops, and INNER_T, the correction controls and CODE must arrive
-  within 2 ns of the falling edge that launches them, since they drive the DAC switches directly.
+  within 2 ns of the falling edge that launches them, since they drive the DAC switches directly. CHOP is timed
+  with them.
 
 With the pole at 0.35 the flow read no routing violation, 1.062 and 1.542 ns of setup slack and 0.304 and 0.099 ns
-of hold slack at the slow and fast corners (`signoff sim` at commit 1f56b7d). The fast hold slack is the smallest
-margin of the logic.
+of hold slack at the slow and fast corners (`signoff sim` at commit 1f56b7d). The chop registers bring the logic to
+85 flip-flops, and with the clock tree's buffers every 100 um its root drove 16 leaf buffers against the fanout
+limit of 8, so the tree now places them every 50 um. The flow then read no routing violation, 0.842 and 1.451 ns
+of setup slack and 0.301 and 0.095 ns of hold slack at the slow and fast corners (`signoff sim ... logic_flow` at
+commit 5043209). The worst setup path ends at a chop output, and the fast hold slack is still the smallest margin
+of the logic.
 
 ## Outer DAC element and references
 
@@ -247,6 +269,18 @@ Each item names what failed, why, and what changed.
 - Kickback moved the thresholds by more than 30 mV, because the ladder taps and the inputs recovered at different
   rates after the tail switched on. The reset now releases about 1.3 ns after the tail turns on, and every tap has
   1 pF. Clock-driven dummy devices and a weaker tail were tried first and made it worse.
+- Four times the input area left the threshold sigma at about 12 mV, because half of its variance sat in the reset
+  PMOS at the pair drains, whose 2 nm length draw at 0.13 um does not shrink with width. The reset PMOS and latch
+  NMOS are now longer (Chopped flash, offset breakdown).
+- The first chop switches, minimum-length transmission gates, slowed the gates' recovery from the tail's kick, and
+  with the reset released 1.3 ns after the tail the ss_cold thresholds spread by up to 25 mV, which took the model's
+  SNDR at ss_cold to 62.4 dB. Long-channel switches and a 2.55 ns reset delay at tt put them back within 1.25 mV.
+- Single-device switches (PMOS on the upper node, NMOS on the lower) put a 16 mV offset on t3 at ss_cold, because
+  each side's kick recovered through another device type. Every switch is a transmission gate.
+- The flash bench first drove the chop pins at 1 V for level 1 instead of the supply, and read offsets of up to
+  2.25 mV at tt that the circuit does not have. It also took an output 10 mV under ground for a failed read and
+  stopped at ss_cold. Both are fixed, and the characterization's deck reads the same way.
+- Its first kickback figures subtracted two runs at unrelated timepoints. Both runs are now resampled on one grid.
 
 ### DACs
 
@@ -313,6 +347,17 @@ Each item names what failed, why, and what changed.
   of the drawn integ1, as for a cell with no project netlist; ota2_pm then reads -39 and -32 degrees at tt
   (`signoff sim` in a patched copy).
 
+### Benches after the chopping
+
+- The planted fault that crosses OTA2's Miller capacitor was not caught in the CI run of commit e4943f5: at tt and
+  -20 C the ota2_loop bench lost the faulted circuit's operating point ("Transient op failed") instead of reading a
+  negative phase margin, which it read at the other five points (-48.7 to -33.1 deg). Behind the chop switches the
+  comparators' gates have no DC path of their own while source stepping starts with the supply low, and the matrix
+  went singular at them. The bench now sets rshunt (1 TOhm from every node to ground), and so does ota1_loop, which
+  carries the same flash as load. Rerun after the change (`signoff sim ... ota2_loop` and `ota1_loop` at each
+  corner, and ota1_loop of the integ1 configuration at tt), the clean design reads the same margins to 0.001 deg
+  and OTA1's offset to 1e-7 mV, and the faulted copy reads -45.7 deg at tt and -20 C.
+
 ### Model and logic
 
 - With the requantizer's pole at 0.45 the model read 72 dB of SFDR at ss_cold against 75 dB, and the ideal loop no
@@ -322,10 +367,26 @@ Each item names what failed, why, and what changed.
 - The model's OTA states wound up to hundreds of volts under overload. They are now held within three output limits.
 - The outer element's P-side transitions switch about 60 ps after its N side once integ1 is drawn, which no row saw
   because dac_tau_spread judges the schematic element (Real-number model, above). It is open.
-- The characterization's first flash search of +/-32 mV missed a threshold 33 to 40 mV off in one mismatch sample.
-  It now searches +/-64 mV.
+- The characterization's first flash search of +/-32 mV missed a threshold 33 to 40 mV off in one mismatch sample,
+  at 12 to 16 mV of offset sigma. It searched +/-64 mV until the comparators were resized and chopped; at about
+  6.5 mV of sigma it searches +/-32 mV again (4.9 sigma; the 24 samples of the CI run of commit e4943f5 put every
+  threshold within 18.25 mV of its nominal value at both chop levels), and a threshold outside it still fails the
+  characterization.
 - The requantizer's first flow settings spent 524 CPU seconds, 433 of them in detailed routing. Area-oriented
   synthesis (777 cells instead of 1,095) and 50% core utilization brought the flow to 154 s with no violation.
+- With the chop sequence's registers the flow's clock tree left its root driving 16 leaf buffers against the fanout limit
+  of 8. The tree now places a buffer every 50 um instead of every 100 um.
+- Putting the characterization's flash runs into one ngspice session saved little: loading the kit and finding the
+  operating point take about 1.7 s of a 27 s run. With both chop levels and the switches, the flash part rose to
+  about three times its old cost, and trapezoidal integration took back a quarter of it (Simulation cost).
+- A flash deck that gave each comparator its own input, so that all seven are tested in the same cycles, ran in
+  100 s instead of 385 s at tt, but read the outer thresholds 1.75 mV wider and offsets of up to 1.25 mV on a circuit
+  without mismatch. With a shared input, the comparators that are not under test sit at least 50 mV from their
+  thresholds and decide fast, as in the loop, and their kicks on the common ladder taps and the previous cycle's
+  pattern are the loop's; with seven inputs near their thresholds at once they are not. It was not kept. Looser
+  settings of the same deck moved the thresholds too: reltol 1e-3 by up to 28 mV, chgtol 4e-14 by up to 2.25 mV, one
+  lead cycle instead of two by 1 mV at t0, and trtol 14 by one bracket at t3 for no saving, so the deck keeps the
+  header's settings (runs of the CI's tt deck, listed under Simulation cost).
 
 ## Simulation cost
 
@@ -408,7 +469,8 @@ samples with 75% of the iterations of "fast", and was taken for the second CI ru
 too small' at the tt and ss_cold half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
 voltage past its vmax on a resistor segment, a sign that Newton left the circuit's range at a step that the looser
 test allowed. So the floor is rejected, and the benches run "fast": trapezoidal at xtrtol 3 with ngspice's default
-floor, which has not stopped in any run of the comparison below or of the last two CI runs.
+floor, which has not stopped in any run of the comparison below or of the last two CI runs. The sine and offset benches
+have since taken reltol 3e-4 as well (Cost at reltol 3e-4).
 
 The comparison of settings on full-length records, at every corner each bench runs at:
 
@@ -440,7 +502,7 @@ Four runs of `.ci/run` on a clean clone, on this machine's 8 cores, carried the 
 | Run | Commit | Setting | Ended |
 |---|---|---|---|
 | first | d18c72d | trapezoidal, xtrtol 3, chgtol 1e-13 | exit 2 after 52 minutes: 'timestep too small' in half-scale, offset and start-up runs, the dac_tri bench aborted, the Miller fault gave an error |
-| second | c747eb9 | gear, xtrtol 3, chgtol 1e-13 | stopped by hand after 'timestep too small' at two half-scale corners |
+| second | c747eb9 | gear, xtrtol 3, chgtol 1e-13 | stopped before its end, after 'timestep too small' at two half-scale corners |
 | third | 4c4be0d | trapezoidal, xtrtol 3 ("fast") | exit 0 in 73 minutes, 386 CPU minutes, with two runs of the second beside it for about its first 20 minutes |
 | last | f8aeb6a | the same | exit 0 in 59 minutes, SIGNOFF PASS on integ1 and SIGNOFF OPEN on dqdsm, 322 CPU minutes (user time of the whole run), the same figures and sine codes as the third |
 
@@ -509,6 +571,142 @@ The characterization costs 120 to 183 CPU seconds a run with every core busy, 62
 against the plan's 30 s a mismatch sample. The transistor benches carry the new C1 and pole at the old cost per
 cycle (5.6 s in the sine run). The planted faults added about 4 minutes at the end.
 
+### Cost with the chopped flash
+
+The chop switches add 18 devices to each comparator, 126 MOS to a modulator of about 530 with integ1 merged. Side
+by side on this machine (ngspice run directly on a 46-cycle copy of the sine bench at tt, one thread each):
+
+| Circuit | CPU | Newton iterations | Accepted timepoints |
+|---|---|---|---|
+| before the chopping (commit 7eaafef) | 473 s | 60,260 | 12,783 |
+| chop switches, first cut | 615 s | 63,634 | 13,451 |
+| the same with the chop bits held | 573 s | | |
+
+The switches cost 30%: 23% a Newton iteration from their evaluation, and 5.6% more iterations from their edges at
+the falling clock edge. The start-up bench at tt (`signoff sim`) took 545 s before and 713 s after. The
+characterization's flash deck went from 62 s (eight decks, one chop level, the first comparator) to 340 to 380 s in
+a mismatch sample: twice the bisections, larger comparators, and slower recovery behind the switches.
+
+Savings tried on the flash deck, each on the tt deck of the CI run of commit dfd0c60 without mismatch, alone on
+this machine, against its 385 s:
+
+| Change | CPU | Thresholds |
+|---|---|---|
+| each comparator on its own input, all seven tested in the same cycles | 100 s | outer ones 1.75 mV wider, offsets up to 1.25 mV without mismatch |
+| reltol 1e-3 | 224 s | moved by up to 28 mV |
+| chgtol 4e-14 | 335 s | moved by up to 2.25 mV |
+| trtol 14 | 379 s | t3 one bracket lower |
+| a 5 ns largest step | 377 s | the same |
+| one lead cycle instead of two | 380 s | t0 1 mV higher |
+| chop 0 alone (the comparators are symmetric without mismatch) | about half | the same, with both levels equal to the last bracket at every corner in the CI run of dfd0c60 |
+
+Only the last is taken, for the runs on the corner's nominal models (the model bench, the half-scale bench's model
+and the planted fault's model runs): at tt the model bench read the same thresholds, 73.261 dB of SNDR and 85.581 dB
+of SFDR, with 217 s in the flash deck instead of 344 s, and in the CI run of commit e4943f5 the nominal flash decks
+took 120 to 210 s against 220 to 410 s in the mismatch samples. The mismatch samples bisect both levels.
+
+The CI run of commit e4943f5 (`.ci/run` on a clean clone with an empty HOME, 8 cores; three runs of `make
+flash-mismatch` at ff_hot shared the machine for its first 35 minutes) took 143 minutes of wall time and 794 CPU
+minutes (user and system time of the whole run): 5 minutes to build and sign off integ1, 130 minutes for the
+modulator's rows and 8 for the planted faults. Cost of each bench, as the time from writing a run's deck to its
+last file, with every core busy, beside the run of fbdc0d2 on another machine of the same kind:
+
+| Bench | Runs | Minutes a run | Minutes in all | fbdc0d2 |
+|---|---|---|---|---|
+| sine | 1 | 104.4 | 104.4 | 61.9 |
+| halfscale, with the characterization and the model | 3 | 90.3 to 92.2 | 273.9 | 167.3 |
+| offset | 16 | 9.9 to 12.9 | 184.7 | 108.6 |
+| startup | 3 | 7.7 to 8.4 | 24.5 | 16.9 |
+| model | 3 | 7.3 to 7.4 | 22.1 | 8.5 |
+| model_mismatch | 24 | 5.2 to 12.2 | 189.7 | 63.9 |
+| ota1_loop, ota2_loop, dac_tri | 15 | 0.4 to 0.7 | 7.1 | 6.7 |
+| logic_bench, logic_reset, logic_flow | 3 | 0 to 3.2 | 4.1 | 12.0 |
+
+The transistor benches cost 9.5 s a cycle in the sine run against 5.6 s in fbdc0d2's. The switches account for
+30% of that on one machine (table above); the rest is the machine, so the two columns do not compare bench for
+bench. The CPU time of a run here also depends on the load: the flash deck of a mismatch sample took 400 s while
+the three extra runs shared the machine and 225 to 280 s after them.
+
+The budget is missed: 794 CPU minutes against the 200 of the plan and the 462 of the last full run, which would be
+about 400 minutes on a 2-core machine. The long pole decides the wall time on 8 cores: signoff starts runs in the
+order of the specification's rows, so the sine run, the 31st, starts only when the model and its 24 mismatch
+samples have run (25 minutes here), and then takes 104 minutes, after which the faults take 8. The CI run of
+commit dfd0c60 did not finish within CI's 120 minutes, and this commit saves about 5 minutes of that path (chop 0
+alone in the nominal characterizations, at the fault's model runs and before the sine starts), which may not be
+enough. What would close the gap, in the order of its size:
+
+- a cheaper cycle of the whole modulator: the chop switches are 126 of about 660 MOS, evaluated at every Newton
+  iteration while they only conduct; the integration setting (trapezoidal at xtrtol 3) is the other lever, and any
+  looser one must first read the same figures on full records at every corner (Integration setting, above),
+- a cheaper flash deck in the mismatch samples, which sets the 25 minutes before the sine run starts; the deck's
+  thresholds move with every looser setting tried (table above),
+- integ1's configuration signed off beside the modulator's instead of before it (about 4 minutes).
+
+### Cost at reltol 3e-4
+
+The CI run of commit dfd0c60 did not finish within CI's 120 minutes. The whole-modulator benches were then tried at
+looser tolerances, first on 46-cycle copies of the CI's sine deck at tt (commit e4943f5, the same circuit), run
+straight in ngspice side by side, five at a time with up to three other runs on the machine:
+
+| Setting (trapezoidal, xtrtol 3 unless named) | CPU | Newton iterations | Accepted timepoints | First 44 codes |
+|---|---|---|---|---|
+| reltol 1e-4, the setting before | 538 s | 70,113 | 14,662 | reference |
+| reltol 1e-4, bypass=1 | 540 s | 70,113 | 14,662 | the same |
+| reltol 1e-4, xtrtol 4 | 493 s | 64,741 | 13,387 | the same |
+| reltol 2e-4 | 442 s | 56,909 | 11,668 | the same |
+| reltol 3e-4 | 396 s | 50,092 | 10,184 | the same |
+| reltol 4e-4 | 316 s | 46,884 | 9,182 | the same |
+| reltol 5e-4 | stopped, 'timestep too small' at 0.79 us | | | |
+| reltol 3e-4, xtrtol 4 | stopped, 'timestep too small' at 0.91 us | | | |
+
+bypass changes nothing, since ngspice does not bypass the OSDI devices. reltol 3e-4 (the plan's lever, section CPU
+time) was then run on full records: start-up at ss_cold and ff_hot and offset samples 1 to 4 by `signoff sim` of
+the settings configuration, and every whole-modulator record in a CI run of commit 7db0b76, which was stopped in its
+fault phase. Against the CI run of commit e4943f5 at reltol 1e-4 (same circuit):
+
+| Record | reltol 1e-4 (CI run of e4943f5) | reltol 3e-4 (CI run of 7db0b76) |
+|---|---|---|
+| sine at tt, SNDR | 74.46 dB, 104.5 minutes | 72.60 dB, 101.8 minutes, 30% fewer accepted timepoints |
+| halfscale at tt, +/- error | -0.2790, +0.3348 %FS | -0.2232, +0.3348 %FS |
+| halfscale at ss_cold | -0.1116, +0.1674 %FS | -0.1674, +0.1674 %FS |
+| halfscale at ff_hot | -0.1116, +0.2232 %FS | -0.1116 %FS; the run at -half scale stopped with 'timestep too small' at 7.43 us |
+| offset, 16 samples | 1.80 mV sigma | 1.82 mV sigma; samples 6 and 16 moved by one and two steps of 0.135 mV, the other 14 the same |
+| startup at tt, ss_cold, ff_hot | 1129, 910.2, 1254 ns | stopped with 'timestep too small' at 1.49 us at tt; 910.2 and 1254 ns |
+
+Each stop came right after the rppd model warned of a voltage past its vmax in integ1's resistors, as the earlier
+stops did (Integration setting). So the start-up and half-scale benches keep reltol 1e-4, and the sine and offset
+benches take 3e-4, the only ones whose every record ran. The figures that moved stay within one record's spread:
+one or two codes of 256 at half scale, and 1.9 dB of SNDR on a record that spreads over about 6 dB with the
+trajectory.
+
+The sine record took 101.8 minutes in that run against 104.5 at 1e-4, although its accepted timepoints fell by 30%
+as in the copy; that run shared the machine with other runs at its start and end. In the CI run of commit f796567
+below, the same sine deck read the same 72.60 dB in 87.4 minutes, on a machine that ran the unchanged start-up deck
+20% slower than in the run of e4943f5.
+
+The characterization's flash deck does not take reltol 3e-4: at 3e-4 the nominal tt deck read t0, t1, t2 and t5
+0.5 to 1 mV off. Its search span comes down instead, from +/-64 mV in 8 runs a chop level to +/-32 mV in 7, on the
+same 0.5 mV grid: the nominal tt deck and the deck of tt sample 1 at both chop levels read the same thresholds to the
+last bracket, and in the CI run of 7db0b76 the nominal flash decks took 143 to 148 s of CPU against 200 to 208 s.
+
+The CI run of commit f796567 (the settings above: sine and offset at 3e-4, half-scale and start-up at 1e-4, the
+7-run flash search) gave these bench times, as the time from writing a run's deck to its last file with every core
+busy, beside the run of e4943f5:
+
+| Bench | Runs | f796567, minutes a run | f796567, in all | e4943f5, in all |
+|---|---|---|---|---|
+| model | 3 | 4.6 to 5.0 | 14.4 | 22.1 |
+| model_mismatch | 24 | 6.1 to 8.1 | 170.2 | 189.7 |
+| sine, reltol 3e-4 | 1 | 87.4 | 87.4 | 104.5 |
+| offset, reltol 3e-4 | 16 | 9.0 to 11.3 | 158.6 | 184.7 |
+| startup, reltol 1e-4 in both | 3 | 8.9 to 10.6 | 29.4 | 24.5 |
+| ota1_loop, ota2_loop, dac_tri | 15 | 0.4 to 0.8 | 9.5 | 7.1 |
+| logic_bench, logic_reset, logic_flow | 3 | 0 to 5.0 | 6.1 | 4.1 |
+
+The start-up deck is the same in both runs and took 20% longer, which marks how much slower the machine ran this
+time. Against that yardstick the sine and offset benches at 3e-4 cost about 30% and 28% less than at 1e-4, near the
+26% of the copies.
+
 ## Crossed corners
 
 `make crossed` runs the shortest bench of each block once at each corner of `corners/crossed.toml`, and the logs go
@@ -546,7 +744,9 @@ DAC element is a conductance per side from its reference node to the summing nod
 code-dependent currents of the outer, inner and correction elements through 20 Ohm and their decoupling. A switching
 instant, jittered by 2 ps rms, splits its substep, and the outer element adds the transition charge that the
 characterization measured for that transition. The flash compares the integ2 output with its seven thresholds at
-the rising edge. THERM moves one substep later, OUT is taken at the falling edge as dac_tri does, and INNER_T and
+the rising edge, comparator k against thr + off with its chop bit low and thr - off with it high, the bits being the
+RTL's CHOP as registered at the last falling edge, and latches each decision swapped by its bit, so the RTL undoes
+the swap as on the macro. THERM moves one substep later, OUT is taken at the falling edge as dac_tri does, and INNER_T and
 the correction controls one substep after it. Thermal noise enters as one seeded white source at the input. Its
 density is an estimate from .noise at the operating point, since ngspice has no periodic noise analysis.
 
@@ -559,11 +759,13 @@ the other blocks from their schematics, in seven kinds of deck run one after ano
 | paths, summing nodes held at vg1 and vg2 | the conductance of every path with its switch, per side and per reference: input (with the 50 Ohm source), resonator, R12, the seven inner elements, the four correction elements |
 | transitions, summing nodes held, charge meters as in the dac_tri bench | t_outer, t_inner, the outer element's per-side conductances and its nine transition charges |
 | noise, Sparse, from the loop's operating point | noise_in, the input-referred density over 200 to 500 kHz, and the share of each block |
-| flash, eight short runs | the seven thresholds, by bisection to 0.5 mV over +/-64 mV |
+| flash, fourteen short runs in one session, trapezoidal | each threshold at both chop levels, by bisection to 0.5 mV over +/-32 mV in seven runs a level, as thr (their mean) and off (half their difference); on the corner's nominal models, seven runs at chop 0 alone with every off at zero |
 | decap | c_ref, from an AC run of refdecap |
 
 The rppd resistors do make noise: at tt, integ1's resistors give 49.5% of noise_in (53 nV/rtHz), OTA1 47.2% and
-integ2 3.2%. The characterization costs 98 to 170 CPU seconds a run, 62 s of it in the flash decks.
+integ2 3.2%. In the CI run of commit e4943f5 the characterization cost 290 to 310 CPU seconds a run on nominal
+models, 120 to 210 s of it in the flash deck, and 290 to 510 s in a mismatch sample, 220 to 410 s of it in the flash
+deck, with every core busy (Simulation cost).
 
 `scripts/model_bench.py` is the model and model_mismatch benches. It runs the characterization, prints every
 parameter, and runs the model for 2^15 codes with a coherent -3 dBFS tone at 150 kHz (bin 153), printing sndr_db,
@@ -645,6 +847,110 @@ at most and counts a decision wrong only against its comparator's own final brac
 and ff_hot ran with it. Its first seven ss_cold samples gave the same thresholds as the 1 ns runs, within one
 bracket in two cases.
 
+## Chopped flash
+
+Each comparator has cross switches at its signal inputs and at its two ladder taps, driven by its own chop bit
+from the requantizer. With the bit high the signal pair and the threshold pair are swapped together, so the
+comparator decides on -(INP - INN) against -(REFP - REFN): its output is inverted and its offset enters with the
+opposite sign. The logic undoes the inversion with the same bit, and the offset reaches the loop as a pseudo-random
+error at the quantizer, shaped by the NTF like the quantization error, where a static offset bends the quantizer's
+characteristic and puts the tone's third harmonic near the band edge. The static part of each threshold, the mean
+of its two chop levels, is not chopped. It holds the ladder's own errors and any asymmetry between the two switch
+paths.
+
+### Offset breakdown
+
+`make flash-offset-breakdown` runs `benches/comparator_offset.sp`: the comparators of t3 and t6 behind their own
+inputs, with each device's threshold (delvto), current factor, width and length stepped in turn in the kit's
+mismatch parameters, each threshold shift bisected, and `scripts/offset_breakdown.py` weighting each shift by that
+parameter's sigma in the kit's mismatch model (3.9 and 2.2 mV um over the root of W L for the threshold of NMOS and
+PMOS, 0.5 and 0.33 % um for the current factor, 4 nm and 2 nm absolute for width and length). The bench runs at
+reltol 1e-5, because at 1e-4 a 5 mV step read 3.45 mV up and 3.07 mV down where 1e-5 reads 3.055 mV both ways.
+
+| Group, at tt | Share at t3, first sizes | Share at t6, first sizes | Share at t3, as drawn | Share at t6, as drawn |
+|---|---|---|---|---|
+| reset PMOS at the pair drains (xrs3, xrs4) | 51.8% | 51.4% | 6.6% | 7.0% |
+| four input devices | 28.6% | 26.6% | 87.1% | 85.5% |
+| latch NMOS (xnl1, xnl2) | 10.0% | 11.3% | 3.0% | 4.0% |
+| reset PMOS at the outputs (xrs1, xrs2) | 8.6% | 10.3% | 3.0% | 3.4% |
+| chop switches | 0.9% | 0.3% | 0.0% | 0.0% |
+| latch PMOS, tail, inverters, SR latch | 0.1% | 0.1% | 0.2% | 0.1% |
+| threshold sigma | 10.5 mV | 11.3 mV | 6.0 mV | 6.3 mV |
+
+The first sizes had 1 um by 0.13 um reset devices and 2 um by 0.13 um latch NMOS, and the first cut of the chop
+switches. At 0.13 um the 2 nm length draw of a reset PMOS moves t3 by 3.8 mV at one sigma, more than its threshold
+draw (3.5 mV), and it does not shrink with width, which is why four times the input area had helped so little
+(SFDR with mismatch, attempt 3). The reset devices are now 2 um by 0.5 um and the latch NMOS 4 um by 0.26 um, where
+the length draw is 0.4% and 0.8% of L. The input devices now carry 86% of the variance, at 2.8 mV a device.
+
+### Chop switches and the reset delay
+
+Every switch is a transmission gate, NMOS 2 um by 0.5 um (long for its lower threshold, so it conducts at 0.6 V at
+ss_cold) and PMOS 2 um by 0.2 um (1.5 times the conductance of 0.13 um below 0.6 V at ss_cold). The CHOP pin drives
+half of the gates and one inverter the other half, so a comparator carries 18 devices more than before. A single
+device on each position, PMOS on the upper node and NMOS on the lower, put a 16 mV offset on t3 at ss_cold, because
+each side's kick then recovered through another device type.
+
+The switches slow the recovery of the gates from the tail's kick at the rising edge, and the first cut (1 um and
+2 um devices at 0.13 um, the reset released 1.3 ns after the tail) spread the thresholds at ss_cold out of line, to
+-172.75, -124.75, -69.75, 0.25, 69.75, 126.25 and 174.75 mV, where the model read 62.4 dB of SNDR against the 64 dB
+row. With the switches above and the reset released 1.75 ns after the tail at tt they still lay 4% wide of the
+ladder, so the reset delay stage now has 90 fF and releases 2.55 ns after the tail at tt, 3.56 ns at ss_cold and
+2.11 ns at ff_hot. The flash bench without mismatch then reads:
+
+| Corner | Thresholds, t0 to t6 | Largest error | Offsets | Resolve at 0.1 mV | Power |
+|---|---|---|---|---|---|
+| tt | -149.25, -99.75, -50.25, 0.25, 50.25, 99.75, 150.25 mV | 0.75 mV | 0 | 2.77 ns | 207 uW |
+| ss_cold | -148.75, -99.25, -50.25, 0.25, 50.25, 99.75, 150.25 mV | 1.25 mV | 0 | 4.02 ns | 164 uW |
+
+Resolve stays within the 5 ns of the plan at ss_cold, and THERM settles within the 6.5 ns that the logic's timing
+allows after the rising edge.
+
+### Flash bench
+
+`benches/flash.sp` bisects every threshold to 0.5 mV over +/-64 mV in eight runs with the seven chop pins at 0 and
+eight with them at the supply, so both levels see the same mismatch draw, and prints the static threshold
+`thr_mv_tK` (the mean of the two) and the offset `offset_mv_tK` (half of the threshold at chop 0 less the threshold
+at chop 1). Resolve time and hysteresis are read at chop 0 as before. For the chop kickback, the input is held at
++150 mV and the chop bits rise 0.4 ns after a falling edge with 100 ps edges, as the logic drives them; a second run
+with the bits held gives the undisturbed waveforms, both are resampled on one 10 ps grid, and the difference is the
+kickback on the differential input behind 1 kOhm a side and on each tap pair, its peak and its rest 50 ps before the
+next rising edge.
+
+| Corner | Input, peak | Input, at the next edge | Tap pair, peak | Tap pair, at the next edge |
+|---|---|---|---|---|
+| tt | 150 mV | 0.0002 mV | 21.4 mV | 1.01 mV |
+| ss_cold | 105 mV | 0.0004 mV | 17.2 mV | 1.47 mV |
+
+The input recovers within the low phase. The tap pairs keep about 1 to 1.5 mV at the next edge when all seven bits
+toggle together, because the taps recover through the ladder and their 1 pF. In the loop about half the bits toggle
+each cycle, and a whole-macro deck in the review of the change read the outer tap pair 1.3 mV low at the next edge
+at ss_cold with every bit toggling, always toward mid-scale, a compression of the outer thresholds that the
+characterization, with its chop pins held, does not see (open points). The bench takes about 10 CPU minutes at tt,
+against 2 before, from the doubled search and the kickback runs, and it runs outside CI. Trapezoidal integration gave
+the same thresholds and offsets at tt in 515 s against 685 s with gear (both runs side by side), which the
+characterization's flash deck takes.
+
+### Flash bench over mismatch
+
+`make flash-mismatch` with the chopped flash as drawn (commit dfd0c60; the same 16 seeds at tt and 8 at ss_cold and
+ff_hot as before, `build/flash_mismatch/summary.txt`):
+
+| Corner | Samples | Offset sigma, t0 to t6 | Pooled offset sigma | Static error sigma, t0 to t6 | Worst resolve time | Kickback at the next edge, input / tap pair |
+|---|---|---|---|---|---|---|
+| tt | 16 | 4.70 to 7.64 mV | 6.46 mV | 0 to 1.67 mV | 2.81 ns | 0.0003 / 1.07 mV |
+| ss_cold | 8 | 3.94 to 7.40 mV | 6.03 mV | 0.09 to 1.63 mV | 4.08 ns | 0.0004 / 1.55 mV |
+| ff_hot | 8 | 4.34 to 8.03 mV | 6.62 mV | 0.16 to 1.18 mV | 2.35 ns | 0.0002 / 0.63 mV |
+
+No run had an unstable or a wrong decision. The resolve time holds the 5 ns of the plan at ss_cold. The pooled
+offset sigma misses the plan's 6 mV (Budgets) by 0.5% at ss_cold, 8% at tt and 10% at ff_hot; the breakdown gave
+6.0 and 6.3 mV at t3 and t6 at tt, and 112 comparator draws at tt estimate a sigma within about 7%, so the two
+agree. The spread between comparators (4.3 to 8.0 mV) is that of 8 or 16 draws: a seed gives the same draw at every
+corner, and t3's draws are the largest at all three. The input devices carry 86% of the variance, so about 1.75
+times their area would bring ff_hot to 6 mV, with that much more gate load on OTA2 and on the chop switches, whose
+recovery already sets the reset delay. That resize is not made here, and the miss stands on the pending list as
+flash_offset_sigma. The static error sigma, which nothing chops, is 1.7 mV at most and grows toward the outer taps.
+
 ## SFDR with mismatch
 
 The specification asks for 75 dB of SFDR at -3 dBFS and 150 kHz at every corner, with the mismatch of the extracted
@@ -681,6 +987,71 @@ The CI run of commit fbdc0d2 (model_mismatch, 8 samples a corner, every block's 
 The sndr row is judged without mismatch, where it reads 72.9, 69.9 and 69.9 dB. With mismatch one sample at ss_cold
 reads 63.7 dB, under the 64 dB of that row, from the same flash offsets.
 
+### With the chopped flash
+
+The model Monte Carlo (`make model-monte-carlo`, `scripts/model_monte_carlo.py`) draws the seven offsets 32 times
+a corner with seed 1, on each corner's parameter file from the model bench, and runs the model for 2^15 codes at
+-3 dBFS at 150 and 165 kHz with the outer element's transition charges as measured and set to zero. Static draws
+add the offset to the threshold (off at 0), as the flash was before; chopped draws give it to the chop-dependent
+offset. It prints the worst, the 12.5th percentile and the median of SFDR and SNDR and the number of draws under
+75 dB. Before the chopping, static draws at the measured sigma of the first flash (11.8, 12.3 and 15.7 mV), on
+parameter files characterized with the first cut of the switches:
+
+| Corner | Tone | Charges | SFDR worst / 12.5% / median | Under 75 dB | SNDR worst / 12.5% / median |
+|---|---|---|---|---|---|
+| tt | 150 kHz | measured | 67.64 / 70.15 / 76.52 dB | 15 | 66.72 / 68.18 / 71.17 dB |
+| tt | 150 kHz | zero | 68.54 / 69.86 / 78.13 dB | 14 | 67.18 / 67.85 / 71.78 dB |
+| tt | 165 kHz | measured | 65.23 / 67.44 / 73.42 dB | 17 | 64.67 / 65.96 / 70.21 dB |
+| tt | 165 kHz | zero | 65.58 / 67.54 / 74.19 dB | 17 | 64.90 / 66.11 / 70.60 dB |
+| ss_cold | 150 kHz | measured | 56.82 / 58.81 / 63.12 dB | 31 | 56.61 / 57.97 / 62.19 dB |
+| ss_cold | 150 kHz | zero | 56.30 / 58.11 / 61.81 dB | 30 | 56.11 / 57.75 / 61.16 dB |
+| ss_cold | 165 kHz | measured | 54.44 / 56.52 / 60.88 dB | 31 | 54.33 / 56.24 / 60.18 dB |
+| ss_cold | 165 kHz | zero | 53.96 / 55.82 / 59.77 dB | 32 | 53.84 / 55.57 / 59.32 dB |
+| ff_hot | 150 kHz | measured | 75.52 / 79.64 / 81.38 dB | 0 | 65.49 / 67.93 / 68.80 dB |
+| ff_hot | 150 kHz | zero | 77.74 / 78.95 / 81.60 dB | 0 | 66.78 / 68.41 / 69.09 dB |
+| ff_hot | 165 kHz | measured | 74.35 / 76.83 / 80.76 dB | 2 | 66.74 / 67.62 / 68.72 dB |
+| ff_hot | 165 kHz | zero | 73.82 / 75.58 / 81.49 dB | 3 | 67.12 / 67.75 / 69.25 dB |
+
+The ss_cold rows of this table also carry the first switches' bent thresholds (Chopped flash, above), which alone
+took that corner's SNDR to 62.4 dB, so they are worse than the 65.2 dB worst of the CI run of fbdc0d2.
+
+After the chopping, chopped draws at 6.5 mV at tt and ss_cold, at or above what the flash bench measured there
+(6.46 and 6.03 mV, Chopped flash, flash bench over mismatch), and 7.4 mV at ff_hot, the pooled sigma of the offsets
+that the CI run's eight characterizations measured (7.36 mV, above the flash bench's 6.62), on the model bench's
+parameter files of the CI run of commit dfd0c60, which carry the flash as drawn (`make model-monte-carlo MC_KIND=chopped
+MC_SIGMA="tt=6.5 ss_cold=6.5 ff_hot=7.4"`):
+
+| Corner | Tone | Charges | SFDR worst / 12.5% / median | Under 75 dB | SNDR worst / 12.5% / median |
+|---|---|---|---|---|---|
+| tt | 150 kHz | measured | 81.33 / 82.81 / 86.46 dB | 0 | 72.03 / 72.40 / 73.10 dB |
+| tt | 150 kHz | zero | 83.53 / 84.59 / 86.58 dB | 0 | 71.74 / 72.58 / 73.16 dB |
+| tt | 165 kHz | measured | 79.68 / 82.06 / 85.60 dB | 0 | 71.96 / 72.43 / 72.85 dB |
+| tt | 165 kHz | zero | 81.33 / 84.91 / 86.12 dB | 0 | 72.05 / 72.59 / 73.14 dB |
+| ss_cold | 150 kHz | measured | 76.58 / 77.48 / 80.02 dB | 0 | 68.21 / 68.77 / 69.69 dB |
+| ss_cold | 150 kHz | zero | 71.29 / 72.27 / 74.63 dB | 18 | 67.62 / 68.04 / 68.99 dB |
+| ss_cold | 165 kHz | measured | 73.98 / 75.15 / 77.99 dB | 2 | 67.46 / 68.65 / 69.40 dB |
+| ss_cold | 165 kHz | zero | 68.06 / 70.82 / 72.97 dB | 22 | 65.76 / 67.60 / 68.64 dB |
+| ff_hot | 150 kHz | measured | 79.40 / 81.32 / 82.70 dB | 0 | 68.71 / 69.20 / 69.48 dB |
+| ff_hot | 150 kHz | zero | 80.67 / 81.75 / 82.91 dB | 0 | 69.48 / 69.66 / 69.95 dB |
+| ff_hot | 165 kHz | measured | 79.16 / 80.00 / 82.60 dB | 0 | 68.92 / 69.14 / 69.59 dB |
+| ff_hot | 165 kHz | zero | 78.39 / 80.56 / 82.84 dB | 0 | 69.06 / 69.48 / 69.90 dB |
+
+With the offsets chopped, no draw at tt or ff_hot falls under 75 dB, and the worst SFDR at ss_cold rises from 56.8
+to 76.6 dB at 150 kHz with the transition charges as measured. The SNDR at ss_cold is back at 68.2 dB or more at
+150 kHz. What is left is the loop at ss_cold, not the offsets: with the outer element's transition charges set to
+zero, 18 of 32 draws at 150 kHz and 22 at 165 kHz read under 75 dB, down to 71.3 and 68.1 dB, so the measured
+charges now help that corner by about 5 dB. That help is a parasitic of the drawn element, which the redrawn element
+will change, and it is not margin. The loop's re-centring over the RC range is to remove the dependence.
+
+model_mismatch at ss_cold with the flash as drawn (`signoff sim signoff/dqdsm.toml model_mismatch --corner ss_cold
+--samples 8`, commit dfd0c60, every block's mismatch drawn) read 74.26 to 81.75 dB of SFDR over the 8 samples, one
+under 75 dB, and 68.41 to 69.73 dB of SNDR. Over those samples the characterized offsets have a pooled sigma of
+6.4 mV, and the static thresholds a sigma of 1.4 mV about their nominal values: 0.16 mV at t3, 0.8 to 1.3 mV at t1,
+t2, t4 and t5, and 2.0 to 2.2 mV at t0 and t6. An error that grows toward the outer taps and vanishes at t3, whose
+two taps are one node, points to the ladder's rppd segments (1 um wide), which nothing chops. The worst sample
+(sample 1) has a 18.3 mV offset on t3 and 4.75 mV of static error on t6. The loop's own tonality at the slow RC end,
+is the other part of what is left, and the loop's re-centring over the RC range is to take it.
+
 ## Open points
 
 - OTA1's unity-gain frequency in its integrator is 45 to 61 MHz at 85 C and 67 to 92 MHz at -20 C against the
@@ -694,7 +1065,18 @@ reads 63.7 dB, under the 64 dB of that row, from the same flash offsets.
   margin, at the cost of input capacitance and a redrawn integ1.
 - The CMFB loop gain is low. The settled output common modes sit 13 to 36 mV below VCM at tt and ss_cold and follow
   the supply during the ramp (startup bench).
-- The flash thresholds have 12 to 16 mV of offset sigma (section above), which sets the SFDR with mismatch.
+- The flash's offsets are chopped, but its static thresholds still move by 1.4 mV sigma over mismatch at ss_cold,
+  up to 2.2 mV at t0 and t6, with a pattern that points to the ladder (SFDR with mismatch, above). It has not been
+  broken down by device yet.
+- A comparator's threshold depends on the other comparators' inputs through the shared ladder taps: with every
+  comparator on its own input near its own threshold, the outer thresholds read 1.75 mV wider than with one shared
+  input (Simulation cost, cost with the chopped flash). The characterization takes the shared input, where the
+  comparators not under test sit 50 mV or more from their thresholds as in the loop. Numerical settings move the
+  same deck's thresholds by up to 2.25 mV (chgtol 4e-14), so a figure at that level is as much the simulator's as the
+  circuit's.
+- The characterization measures the thresholds with the chop pins held. In the loop about half of them toggle each
+  cycle and recharge the ladder taps, which compresses the outer thresholds by about 0.65 mV at ss_cold (kickback
+  of the flash bench, Chopped flash above). The model does not carry it.
 - The inner DACs switch 0.53 ns after the macro clock's falling edge at tt (t_inner of the characterization, one
   element), where the loop coefficients took 0.75 ns, and the drawn outer element 0.95 ns after it. The correction
   elements' own delays are not measured.
