@@ -71,9 +71,15 @@ logic-flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run side by side, integ1's into a log that is printed when the modulator's
+# run has ended, because the modulator's long records set the time of the whole run.
 signoff: cosim layout extract
-	$(SIGNOFF) run signoff/integ1.toml
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run signoff/integ1.toml > build/signoff_integ1.log 2>&1 & integ1=$$!; \
+	$(SIGNOFF) run $(CONFIG); dqdsm=$$?; \
+	wait $$integ1; integ1_status=$$?; \
+	cat build/signoff_integ1.log; \
+	test $$integ1_status -eq 0 && test $$dqdsm -eq 0
 
 test: pytest selfcheck signoff
 	@echo "open rows and parts (signoff/pending):"
@@ -140,12 +146,13 @@ build/crossed/%.log: $(COSIM) $(EXTRACTED)
 	mv $@.part $@
 
 # SIMULATOR SETTINGS, OUTSIDE CI
-# Full-length records under two settings at every corner a bench runs at: the strict setting
-# (gear) against fast3 (trapezoidal with xtrtol 3 and reltol 3e-4), the benches' own; fast is
-# the same at reltol 1e-4, their setting before. VIEW=--schematic runs them
-# on the schematic, as the first comparison did; without it they run on the drawn view that
-# signoff simulates. SETTINGS names others of scripts/settings_decks.py.
-SETTINGS ?= gear fast3
+# Full-length records under several settings at every corner a bench runs at: the strict
+# setting (gear) against fast3 (trapezoidal with xtrtol 3 and reltol 3e-4), the sine and offset
+# benches' setting, and fast3x (the same with xmu 0.45), the start-up and half-scale benches'.
+# fast is trapezoidal at xtrtol 3 and reltol 1e-4, and fast5x is fast3x at reltol 5e-4.
+# VIEW=--schematic runs them on the schematic, as the first comparison did; without it they
+# run on the drawn view that signoff simulates. SETTINGS names others of scripts/settings_decks.py.
+SETTINGS ?= gear fast3 fast3x
 VIEW ?=
 SETTINGS_RUNS := $(foreach m,$(SETTINGS),$(foreach o,0 10 20,sine_$(m)_$(o).tt) \
 	offset_$(m).tt $(foreach c,tt ss_cold ff_hot,startup_$(m).$(c) halfscale_$(m).$(c)))

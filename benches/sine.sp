@@ -10,11 +10,9 @@ Modulator at -3 dBFS, 150 kHz, 20 cycles to settle and 640 codes
 
 * INTEGRATION
 * Trapezoidal at a truncation tolerance of 3 (xtrtol), in place of gear at the 1 that
-* ngspice forces with XSPICE devices, and reltol 3e-4 in place of the 1e-4 of every other
-* bench: it took 26% off the CPU of a 46-cycle copy of the sine bench at tt, with the same
-* codes. Compared on full-length records, see the design notes, where looser settings that
-* stopped with 'timestep too small' are listed (reltol 5e-4 stopped within 25 cycles; at
-* 3e-4 the start-up bench stopped at tt and the half-scale bench at ff_hot, so both keep 1e-4).
+* ngspice forces with XSPICE devices, and reltol 3e-4 in place of the kit-wide 1e-4. Each
+* whole-modulator bench keeps a setting under which all its records have run: this record
+* stopped with 'timestep too small' at 5e-4 with xmu 0.45 (design notes, simulation cost).
 .options method=trap reltol=3e-4
 
 .control

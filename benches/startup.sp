@@ -10,12 +10,11 @@ Modulator from a 1 us supply ramp, settling of bias, common modes and integrator
 
 * INTEGRATION
 * Trapezoidal at a truncation tolerance of 3 (xtrtol), in place of gear at the 1 that
-* ngspice forces with XSPICE devices. Compared with that on full-length records, see the
-* design notes, where looser settings that stopped with 'timestep too small' are listed.
-* The kit-wide reltol of 1e-4 stays here: at 3e-4, which the sine and offset
-* benches take, this bench stopped with 'timestep too small' at 1.49 us at tt, while the
-* bias and common modes come up from the supply ramp.
-.options method=trap
+* ngspice forces with XSPICE devices, with reltol 3e-4 in place of the kit-wide 1e-4.
+* Plain trapezoidal at 3e-4 stopped with 'timestep too small' at 1.49 us at tt, so xmu
+* 0.45 mixes a little backward Euler into each step to damp its ringing; the bench then
+* runs at every corner and reads the settling times of 1e-4 (design notes, simulation cost).
+.options method=trap reltol=3e-4 xmu=0.45
 
 .control
 set xtrtol=3

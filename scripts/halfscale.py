@@ -72,10 +72,10 @@ def error_pct(mean, ideal):
 
 def main():
     parser = argparse.ArgumentParser()
-    # trapezoidal at xtrtol 3, the start-up bench's setting; the strict one is --options method=gear --control ''.
-    # The kit-wide reltol of 1e-4 stays: at 3e-4, which the sine and offset benches take, the run at -half scale
-    # stopped with 'timestep too small' at 7.43 us at ff_hot.
-    parser.add_argument("--options", default="method=trap", help=".options line of the integration setting")
+    # The start-up bench's setting; the strict one is --options method=gear --control ''. Plain trapezoidal at
+    # reltol 3e-4 stopped with 'timestep too small' at 7.43 us at -half scale at ff_hot, and xmu 0.45 damps it.
+    parser.add_argument("--options", default="method=trap reltol=3e-4 xmu=0.45",
+                        help=".options line of the integration setting")
     parser.add_argument("--control", default="set xtrtol=3", help="first line of the .control block, for the same")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()

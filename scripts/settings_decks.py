@@ -10,7 +10,9 @@ OFFSETS_UV = (0, 10, 20)          # input offsets that move the sine record's tr
 SETTINGS = {"gear": ("gear", []), "trap": ("trap", []), "fast": ("trap", ["set xtrtol=3"]),
             "trap_chgtol": ("trap chgtol=1e-13", ["set xtrtol=3"]),
             "gear_chgtol": ("gear chgtol=1e-13", ["set xtrtol=3"]),
-            "fast3": ("trap reltol=3e-4", ["set xtrtol=3"])}
+            "fast3": ("trap reltol=3e-4", ["set xtrtol=3"]),
+            "fast3x": ("trap reltol=3e-4 xmu=0.45", ["set xtrtol=3"]),
+            "fast5x": ("trap reltol=5e-4 xmu=0.45", ["set xtrtol=3"])}
 
 
 def variant(text, setting, vin_dc=None):

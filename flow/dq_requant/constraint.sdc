@@ -8,11 +8,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # FLASH CODE AND RESET
-# The SR latches change THERM about 1.3 ns after the rising edge, and the code is settled
-# within 6.5 ns at the slow corner. The reset is given the same window, so that its release
-# is timed for recovery and removal at both edges.
+# THERM is settled within 6.5 ns of the rising edge at the slow corner. Its earliest change
+# moves with the flash's reset delay, which is shortest with fast devices and cold, so hold is
+# timed against the edge itself. The reset is given the same window, so that its release is
+# timed for recovery and removal at both edges.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {therm[*] rst_n}]
-set_input_delay -clock clk -min 1.3 [get_ports {therm[*] rst_n}]
+set_input_delay -clock clk -min 0 [get_ports {therm[*] rst_n}]
 set_input_delay -clock clk -max 6.5 [get_ports {therm[*] rst_n}]
 
 # OUTER DECISION
