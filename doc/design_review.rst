@@ -378,6 +378,12 @@ decks, an Icarus bench of the chop timing and about 60 model runs.
      - Open. It is a compression of about 0.65 mV at t0 and t6 with half the bits toggling, under the 0.5 mV brackets'
        effect on a single record. It is measured again if the static budget tightens.
      - flash bench kick_tap_edge_mv.
+   * - 23
+     - Nothing held SNDR with mismatch. With static flash offsets one ss_cold model_mismatch sample read 63.7 dB
+       against 64.
+     - high
+     - Resized, chopped flash (13, 14).
+     - The row sndr_mismatch, every model_mismatch sample.
 
 The reviewer found the chop bits of each sample applied to that sample for resets of 31 ns or longer released at any
 phase and THERM delays of 1.3 to 14 ns, the gates behind the switches within 18 uV of their inputs 1 ns before the

@@ -28,18 +28,9 @@ offsets reach the loop as shaped noise instead of a bent quantizer.
 ## Results
 
 Every row of the specification at every corner it names, from one run of `.ci/run` on a clean clone of commit
-e4943f5 with an empty HOME, on an 8-core machine (143 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF
-PASS. `signoff run signoff/dqdsm.toml` met every row but sfdr, which is on the pending list, and ended SIGNOFF FAIL
-because one planted fault was not caught: with OTA2's Miller capacitor crossed, the ota2_loop bench lost its
-operating point at tt and -20 C instead of reading a failing phase margin. The bench now keeps the matrix regular
-through ngspice's source stepping, and so does ota1_loop (design notes, design failures); both benches' six runs
-and the fault's six were rerun with `signoff sim` after the change, with the same figures.
-
-The sine and offset benches now run at reltol 3e-4 to save CPU, and their rows come from the CI run of commit
-7db0b76, which ran every whole-modulator record at that setting: 72.60 dB and 1.82 mV. That run's start-up bench
-stopped at tt and its half-scale run at ff_hot with 'timestep too small', so those two benches keep reltol 1e-4 and
-their figures are the ones of e4943f5; the model's 27 runs read the same figures in both runs to the last digit
-(design notes, cost at reltol 3e-4).
+d7f60ed with an empty HOME, on an 8-core machine (60 minutes): `signoff run signoff/integ1.toml` ended SIGNOFF
+PASS, and `signoff run signoff/dqdsm.toml` met every row but sfdr, which is on the pending list, caught every
+planted fault and ended SIGNOFF OPEN.
 
 "Extracted" is the whole modulator or the block on transistors with integ1's extracted layout and the other blocks
 from their schematics; "model" is the real-number model on parameters that block benches measured at the same
@@ -48,17 +39,18 @@ corner and mismatch sample, integ1 extracted. The worst figure is over tt, ss_co
 | Row | Limit | Figure | From |
 |---|---|---|---|
 | sndr: SNDR, -3 dBFS, 150 kHz, 500 kHz band | at least 64 dB | 73.26 dB at tt, 69.41 dB worst (ff_hot) | model |
+| sndr_mismatch (the project's row): the same with mismatch, 8 samples a corner | at least 64 dB | 71.46 to 72.95 dB at tt, 68.19 dB worst (ff_hot) | model |
 | sfdr: SFDR with mismatch, 8 samples a corner | at least 75 dB | 78.7 to 88.6 dB at tt, 74.26 dB worst (ss_cold), not met | model |
 | sndr_transistor: SNDR, 640 codes at tt | at least 64 dB | 72.60 dB | extracted |
 | power: analog supply at tt | at most 4.5 mW | 2.36 mW | extracted |
-| dc_pos, dc_neg: mean code at half scale, 256 codes | within +/-1 %FS | -0.28 and +0.33 %FS worst (tt) | extracted |
+| dc_pos, dc_neg: mean code at half scale, 256 codes | within +/-1 %FS | -0.28 and +0.28 %FS worst (tt) | extracted |
 | agree_pos, agree_neg: model less transistors | within +/-0.5 %FS | -0.19 and +0.09 %FS worst (ff_hot) | model and extracted |
 | offset: input-referred sigma, 16 samples at tt | at most 2 mV | 1.82 mV | extracted |
-| startup: from a 1 us supply ramp | at most 2000 ns | 1129 ns at tt, 1254 ns worst (ff_hot) | extracted |
+| startup: from a 1 us supply ramp, RST_N released at 1.1 us | at most 2000 ns | 1129 ns at tt, 1254 ns worst (ff_hot) | extracted |
 | ota1_pm, ota1_cm_pm: OTA1 in integ1, -20 and 85 C | at least 55 and 45 deg | 70.4 and 50.0 deg worst (ff_hot) | extracted |
 | ota2_pm, ota2_cm_pm: OTA2 in integ2, -20 and 85 C | at least 55 and 45 deg | 79.2 and 67.7 deg worst (ff_hot) | schematic |
 | logic_bench, logic_reset, logic_route | 0 | 0 failures in 10^7 cycles, 0 unknown bits, 0 routing violations | RTL, routed netlist |
-| logic setup and hold slack, slow and fast corners | at least 0 ns | setup 0.842 ns, hold 0.095 ns worst | routed netlist |
+| logic setup and hold slack, slow and fast corners | at least 0 ns | setup 0.835 ns, hold 0.094 ns worst | routed netlist |
 | dac_tau_spread, dac_skew (the project's rows) | at most 20 ps | 10.96 and 0.49 ps worst | schematic |
 
 `doc/datasheet.md` holds every row with its typical and worst figure and conditions, the flash's own figures, the
@@ -66,14 +58,14 @@ curves, the pins and the operating conditions.
 
 Four items stand on the pending list (`signoff/pending`) with their figures:
 
-- sfdr. One mismatch sample at ss_cold reads 74.26 dB. The comparators' offsets are now chopped, and the model's
-  Monte Carlo puts what is left at ss_cold in the loop itself, not in the offsets (design notes, SFDR with mismatch).
+- sfdr. One mismatch sample at ss_cold reads 74.26 dB. The comparators' offsets are chopped, and the model's Monte
+  Carlo puts what is left at ss_cold in the loop itself, not in the offsets (design notes, SFDR with mismatch).
 - dac_tau_spread_extracted. The drawn outer element's transition delays spread over 72 to 81 ps against the 20 ps
   that the project's row holds the schematic element to.
-- cpu_budget. The run of e4943f5 spent 794 CPU minutes against the plan's 200, and 143 minutes of wall time on 8
-  cores. reltol 3e-4 on the sine and offset benches and a shorter flash search took the sine record from 104.5 to
-  87.4 minutes in the run of f796567, but the half-scale runs at reltol 1e-4 (52 to 54 minutes for each polarity there) are now
-  as long, so CI still does not land within its 120 minutes (design notes, simulation cost).
+- cpu_budget. The run above spent 371 CPU minutes against the plan's 200, and 60 minutes of wall time on 8 cores.
+  Its long poles are the sine record, one ngspice run of 46 minutes that starts only after the model's 27 runs, and
+  the half-scale runs. A 2-core machine would not land within CI's 120 minutes, and a machine half as fast as this
+  one would need about 2 hours on 8 cores (design notes, simulation cost).
 - flash_offset_sigma. The flash's pooled offset sigma, 6.46, 6.03 and 6.62 mV at tt, ss_cold and ff_hot (`make
   flash-mismatch` at commit dfd0c60, schematic), misses the plan's 6 mV.
 
@@ -113,7 +105,7 @@ signed off. SIGNOFF OPEN means that every failing item is on the pending list, `
 prints.
 
 Run the tests (the measurement tests, the requantizer self-check, `signoff run signoff/integ1.toml` and `signoff
-run signoff/dqdsm.toml`, then the pending list):
+run signoff/dqdsm.toml` side by side, then the pending list):
 
     make test
 

@@ -129,10 +129,11 @@ Three command benches judge the logic, each at one corner because no analog corn
   release CHOP must follow the twin's first 16 words from the seed. It counts 55 checks of 32 bits.
 - logic_flow (`scripts/logic_flow.py`, `flow/dq_requant/`) takes the RTL through the kit's stock OpenROAD flow to
   routing with CORNERS = slow fast, then times the routed design in one OpenSTA session a corner with a 5% derate.
-  THERM and RST_N arrive 1.3 to 6.5 ns after the rising edge. OUT_P/Z/N are timed to the falling edge with 0.3 ns
-  of setup and 0.2 ns of hold for dac_tri's flip-flops, and INNER_T, the correction controls and CODE must arrive
-  within 2 ns of the falling edge that launches them, since they drive the DAC switches directly. CHOP is timed
-  with them.
+  THERM and RST_N arrive 0 to 6.5 ns after the rising edge. The earliest change of THERM follows the flash's reset
+  delay, which is shortest with fast devices and cold, so hold is timed against the edge itself. OUT_P/Z/N are
+  timed to the falling edge with 0.3 ns of setup and 0.2 ns of hold for dac_tri's flip-flops, and INNER_T, the
+  correction controls and CODE must arrive within 2 ns of the falling edge that launches them, since they drive the
+  DAC switches directly. CHOP is timed with them.
 
 With the pole at 0.35 the flow read no routing violation, 1.062 and 1.542 ns of setup slack and 0.304 and 0.099 ns
 of hold slack at the slow and fast corners (`signoff sim` at commit 1f56b7d). The chop registers bring the logic to
@@ -140,7 +141,9 @@ of hold slack at the slow and fast corners (`signoff sim` at commit 1f56b7d). Th
 limit of 8, so the tree now places them every 50 um. The flow then read no routing violation, 0.842 and 1.451 ns
 of setup slack and 0.301 and 0.095 ns of hold slack at the slow and fast corners (`signoff sim ... logic_flow` at
 commit 5043209). The worst setup path ends at a chop output, and the fast hold slack is still the smallest margin
-of the logic.
+of the logic. With THERM and RST_N timed for hold from the rising edge itself, the CI run of commit d7f60ed read
+0.835 and 1.449 ns of setup slack and 0.301 and 0.094 ns of hold slack, and OpenSTA on that run's routed design
+gave the THERM paths 0.275 ns of hold slack and the release of RST_N 0.296 ns of removal slack at the fast corner.
 
 ## Outer DAC element and references
 
@@ -360,6 +363,17 @@ Each item names what failed, why, and what changed.
 
 ### Model and logic
 
+- The sndr row was judged on each corner's nominal models alone, while the chip always carries its comparators'
+  untrimmed offsets, and model_mismatch held only its SFDR to a limit. With the first flash (static offsets of
+  11.8, 12.3 and 15.7 mV pooled sigma at tt, ss_cold and ff_hot) the model_mismatch run in the CI of commit fbdc0d2
+  read 63.7 dB of SNDR in one of its 8 samples at ss_cold, under the 64 dB of that row (SFDR with mismatch, below).
+  A static threshold error bends the quantizer's characteristic, and the error it leaves near the band edge, where
+  the NTF suppresses least, falls in band. The project's row sndr_mismatch now holds the SNDR of every
+  model_mismatch sample to 64 dB at each corner. The cause is mended in the flash: the reset PMOS and latch NMOS,
+  which carried 61% of the threshold variance, are longer (about 6.5 mV of sigma instead of 12 to 16), and each
+  comparator's inputs and taps are swapped by its chop bit every cycle, so what is left reaches the loop as shaped
+  noise (Chopped flash). The CI run of commit d7f60ed read 71.46 to 72.95 dB at tt, 68.41 to 69.73 dB at ss_cold and
+  68.19 to 70.11 dB at ff_hot over the same 8 samples a corner.
 - With the requantizer's pole at 0.45 the model read 72 dB of SFDR at ss_cold against 75 dB, and the ideal loop no
   more at 1.21 of nominal RC. The pole moved to 0.35 (Requantizer, above).
 - With C1 at 4.46 pF the model's SNDR at ss_cold stood 0.3 dB above its limit while ff_hot had 7.7 dB. C1 is now
@@ -393,6 +407,10 @@ Each item names what failed, why, and what changed.
 The design plan ("Dual-quantization CT delta-sigma modulator on SG13G2", section CPU time) budgets 1.8 s of CPU a
 clock cycle, 150 CPU minutes for a whole signoff run of every configuration and 25 minutes for its longest run, so
 that CI lands within 120 minutes on a 2-core machine. This section gives what was measured against it.
+
+Commits dfd0c60, 5043209, e4943f5, 7db0b76 and f796567, which name runs here and in the sections on the flash and
+on SFDR, held the chopped flash before it was merged and are not in the repository's history. Their code reached it
+as commit 9816b73.
 
 ### Where the time goes
 
@@ -469,8 +487,9 @@ samples with 75% of the iterations of "fast", and was taken for the second CI ru
 too small' at the tt and ss_cold half-scale corners (2.0 and 1.7 us). The stops that were read each came right after the rppd model warned of a
 voltage past its vmax on a resistor segment, a sign that Newton left the circuit's range at a step that the looser
 test allowed. So the floor is rejected, and the benches run "fast": trapezoidal at xtrtol 3 with ngspice's default
-floor, which has not stopped in any run of the comparison below or of the last two CI runs. The sine and offset benches
-have since taken reltol 3e-4 as well (Cost at reltol 3e-4).
+floor, which has not stopped in any run of the comparison below or of the last two CI runs. The whole-modulator
+benches have since taken looser tolerances with a little damping (Cost at reltol 3e-4, Damped trapezoidal
+integration).
 
 The comparison of settings on full-length records, at every corner each bench runs at:
 
@@ -706,6 +725,83 @@ busy, beside the run of e4943f5:
 The start-up deck is the same in both runs and took 20% longer, which marks how much slower the machine ran this
 time. Against that yardstick the sine and offset benches at 3e-4 cost about 30% and 28% less than at 1e-4, near the
 26% of the copies.
+
+### Damped trapezoidal integration
+
+The CI runs of commits dfd0c60 and f796567 did not finish within CI's 120 minutes, and the second one ran 141
+minutes on 8 cores. Its long poles were the half-scale runs at reltol 1e-4 (about 108 minutes a corner) and the
+sine record (87.4 minutes), which starts only after the model's 27 runs. Every stop at a looser tolerance so far was
+'timestep too small' in plain trapezoidal integration, so we tried ngspice's xmu, which mixes a little backward Euler
+into the trapezoidal step (0.5 is pure trapezoidal) and damps its ringing.
+
+46-cycle copies of the CI's sine deck at tt (the chopped flash, integ1 extracted), run straight in ngspice, seven at
+a time on this machine's 8 cores; every run that ended read the same 46 codes as the first row:
+
+| Setting (trapezoidal, xtrtol 3) | CPU | Newton iterations | Accepted timepoints |
+|---|---|---|---|
+| reltol 3e-4, the sine and offset benches' setting | 202 s | 50,092 | 10,184 |
+| reltol 3e-4, xmu 0.45 | 203 s | 50,879 | 10,236 |
+| reltol 4e-4 | 189 s | 46,884 | 9,182 |
+| reltol 5e-4 | stopped, 'timestep too small' at 0.79 us | | |
+| reltol 5e-4, xmu 0.45 | 184 s | 44,648 | 8,523 |
+| reltol 1e-3, xmu 0.45 | 143 s | 34,066 | 6,582 |
+| gear, reltol 3e-4 | 251 s | 65,890 | 13,765 |
+
+Full records, with the figures of reltol 1e-4 from the CI runs of commits e4943f5 and f796567 on the same circuit:
+
+| Record | reltol 1e-4 | reltol 1e-3, xmu 0.45 | reltol 3e-4, xmu 0.45 |
+|---|---|---|---|
+| startup at tt, ss_cold, ff_hot | 1129, 910.2, 1254 ns | 1129 ns; stopped at 2.48 us at ss_cold; 1254 ns | 1129, 910.2, 1254 ns |
+| halfscale at tt, +/- error | -0.2790, +0.3348 %FS | -half scale stopped at 1.49 us | -0.2790, +0.2790 %FS |
+| halfscale at ss_cold | -0.1116, +0.1674 %FS | | -0.1674, +0.2232 %FS |
+| halfscale at ff_hot | -0.1116, +0.2232 %FS | | -0.1116, +0.2232 %FS |
+| offset, 16 samples at tt | 1.80 mV (reltol 3e-4 without xmu: 1.82 mV) | | sample 3 stopped at 2.12 us |
+| sine at tt | 74.46 dB (3e-4 without xmu: 72.60 dB) | | at 5e-4: stopped at 11.65 us |
+
+The stops came 1.6 to 3.2 ns after a rising edge or 4.7 to 5.2 ns after a falling one, while the comparators
+regenerate or reset. A 1 TOhm shunt on every node (rshunt) at 1e-3 let the start-up record at ss_cold end, but then
+the half-scale records stopped at 1.07 us (+half scale, ss_cold), 5.28 us and 8.38 us (both polarities at tt), and
+1e-3 with xmu 0.40 stopped the start-up record at 2.38 us. The start-up record at ss_cold also ran at 5e-4 with xmu
+0.45 and read 910.2 ns. So a looser setting does not remove the stops. It makes them rarer or moves them: at
+reltol 3e-4 they came about once in 2,000 to 3,000 cycles, with or without xmu, and none has been seen at 1e-4. The
+last two rows were read from a CI run of the tree before the final settings, which was stopped once they had
+failed.
+
+A run is deterministic, so each whole-modulator bench keeps a setting under which every one of its records has run
+on this circuit: the start-up and half-scale benches take reltol 3e-4 with xmu 0.45 (`make settings` calls it
+fast3x), and the sine and offset benches keep plain 3e-4 (fast3). A change to the circuit can bring a stop back,
+and that bench then goes back to reltol 1e-4, which has not stopped. The half-scale means moved by at most two
+codes of 256 (0.11 %FS) from reltol 1e-4, within the spread between settings listed above (Integration setting).
+
+The characterization's flash deck keeps the header's reltol 1e-4: at 3e-4 plain trapezoidal stopped, and with xmu
+0.45 the deck of ss_cold sample 1 ran in 96 s instead of 120 s but moved t0 by 2 mV and t4 at chop 1 by 4 mV.
+
+Running the half-scale bench's two polarities side by side (the runs in the table above) was not kept. It shortens
+that bench, but a model of signoff's scheduling on the bench times of the CI run of f796567 showed the sine run,
+which then shares its core with the extra processes, losing more than the half-scale bench gains. integ1's
+configuration now runs beside the modulator's (`make signoff`), which takes its 5 minutes off the wall time.
+
+The CI run of commit d7f60ed (`.ci/run` on a clean clone with an empty HOME, on this machine's 8 cores with nothing
+else running) ended SIGNOFF PASS on integ1 and SIGNOFF OPEN on the modulator, with sfdr its only open row, in 59.9
+minutes of wall time and 371 CPU minutes (user time of the whole run). Its sine record read the same 72.60 dB and
+2.3559 mW as in the CI run of f796567, in 45.9 minutes against 87.4, so this machine runs these records about 1.9
+to 2.1 times as fast as the one of the earlier runs, and the same run would take about 2 hours there. Cost of each
+bench, as the time from writing a run's deck to its last file:
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| model | 3 | 2.6 to 2.7 | 7.9 |
+| model_mismatch | 24 | 2.9 to 3.8 | 76.8 |
+| halfscale, reltol 3e-4 with xmu 0.45, with the characterization and the model | 3 | 41.3 to 42.9 | 125.8 |
+| sine, reltol 3e-4 | 1 | 45.9 | 45.9 |
+| offset, reltol 3e-4 | 16 | 4.9 to 5.8 | 84.8 |
+| startup, reltol 3e-4 with xmu 0.45 | 3 | 3.5 to 4.6 | 12.4 |
+| ota1_loop, ota2_loop, dac_tri | 15 | 0.3 to 0.5 | 5.4 |
+| logic_bench, logic_reset, logic_flow | 3 | 0 to 2.4 | 3.0 |
+
+The build and the tests before signoff took about a minute, and the planted faults 212 s at the end. The sine record
+starts 10.4 minutes into the modulator's run, after the model's 27 runs, and sets the wall time with the half-scale
+runs. The budget of the plan is still missed: 371 CPU minutes against 200, about 185 minutes on a 2-core machine.
 
 ## Crossed corners
 
@@ -984,8 +1080,10 @@ The CI run of commit fbdc0d2 (model_mismatch, 8 samples a corner, every block's 
 | ss_cold | 65.2 to 79.2 dB | 7 | 63.7 to 69.7 dB |
 | ff_hot | 77.8 to 83.6 dB | 0 | 68.2 to 69.6 dB |
 
-The sndr row is judged without mismatch, where it reads 72.9, 69.9 and 69.9 dB. With mismatch one sample at ss_cold
-reads 63.7 dB, under the 64 dB of that row, from the same flash offsets.
+The sndr row was judged without mismatch, where it read 72.9, 69.9 and 69.9 dB. With mismatch one sample at ss_cold
+read 63.7 dB, under the 64 dB of that row, from the same flash offsets. The project's row sndr_mismatch now holds
+every sample to 64 dB, and with the chopped flash the worst sample reads 68.19 dB (Design failures, model and
+logic).
 
 ### With the chopped flash
 
