@@ -96,10 +96,11 @@ module dq_requant (
   assign out_n = rst_n & (d == -2'sd1);
 
   // STATE, RISING EDGE
-  // THERM still holds the last code here, because the SR latches change about 1.3 ns later.
-  // chop_applied takes the bits that the comparators sample with at this edge, which THERM
-  // carries from about 1.3 ns later until the next rising edge. In between, the decisions
-  // mix the new bits with the old THERM, and nothing registers them then.
+  // THERM still holds the last code here, because the SR latches change only once the
+  // StrongARMs resolve, about 2 to 4 ns later and earlier at fast and cold; the flow times
+  // this hold from the edge itself. chop_applied takes the bits that the comparators sample
+  // with at this edge, which THERM carries from then until the next rising edge. In between,
+  // the decisions mix the new bits with the old THERM, and nothing registers them then.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       a_prev       <= '0;

@@ -270,8 +270,8 @@ Each item names what failed, why, and what changed.
 - Driving the SR latch gates straight from the StrongARM outputs loaded them differently in each held state, which
   gave about 10 mV of hysteresis. Inverters that reset to the same state every cycle now sit between them.
 - Kickback moved the thresholds by more than 30 mV, because the ladder taps and the inputs recovered at different
-  rates after the tail switched on. The reset now releases about 1.3 ns after the tail turns on, and every tap has
-  1 pF. Clock-driven dummy devices and a weaker tail were tried first and made it worse.
+  rates after the tail switched on. The reset was delayed to release about 1.3 ns after the tail turns on (2.55 ns
+  at tt since the chop switches, Chopped flash), and every tap has 1 pF. Clock-driven dummy devices and a weaker tail were tried first and made it worse.
 - Four times the input area left the threshold sigma at about 12 mV, because half of its variance sat in the reset
   PMOS at the pair drains, whose 2 nm length draw at 0.13 um does not shrink with width. The reset PMOS and latch
   NMOS are now longer (Chopped flash, offset breakdown).
